@@ -1,0 +1,34 @@
+import sys
+
+from timpa.primitives import finger_array, guard_ring
+
+# power-stage finger: 100 mA over 800 fingers
+FINGER_MA = 0.125
+
+
+def instances():
+    cells = []
+    for polarity, device, l_min, l_power, w_power, nf_power, ring in (
+        ("n", "sg13_hv_nmos", 0.45, 0.6, 5, 5, "p"),
+        ("p", "sg13_hv_pmos", 0.4, 0.5, 10, 8, "n"),
+    ):
+        prefix = f"{polarity}hv"
+        cells.append(finger_array(f"{prefix}_min", device, nf=1, w=0.3, l=l_min))
+        core = finger_array(f"{prefix}_min_core", device, nf=1, w=0.3, l=l_min, bulk=False)
+        cells.append(guard_ring(core, ring, name=f"{prefix}_min_guard"))
+        core = finger_array(f"{prefix}_10x10_core", device, nf=10, w=10, l=l_min, dummies=2, bulk=False)
+        cells.append(guard_ring(core, ring, name=f"{prefix}_10x10_guard"))
+        cells.append(finger_array(f"{prefix}_power", device, nf=nf_power, w=w_power, l=l_power, dummies=1,
+                                  gate_ends=2, current_ma=FINGER_MA * nf_power))
+    for polarity, device in (("n", "sg13_lv_nmos"), ("p", "sg13_lv_pmos")):
+        cells.append(finger_array(f"{polarity}lv_min", device, nf=1, w=0.3, l=0.13))
+    return cells
+
+
+def main(folder):
+    for cell in instances():
+        cell.write(folder)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan of Timpa was reviewed before any design work, with the requirements, the plan, the locked limits and the reference documents in hand. The reviewers worked each case by hand or with small ngspice decks of the output stack on the kit's models. The tables below give each finding as it applies to the project, what was done about it, and the test or sign-off row that holds it. Where that test does not exist yet, the part that brings it is named, and that part has its row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss, 125 C, 2.8 V and +100 mA the first-cut PMOS stack (5 mm, L 0.5 um) sits in triode with gm 25 mS and 0.16 S of output conductance, so the output stage gain falls from about 1.1 to 0.12. With one Miller capacitor across the driver the unity-gain frequency follows that gain over a range of more than 30, and no capacitor meets both the 10 MHz bandwidth and the 45 deg phase margin. The 159 MHz load pole and a driver pole near 100 MHz were left out of the first plan.
+     - blocker
+     - Nested Miller compensation: Cm1 from OUT to E sets the unity-gain frequency as gm_EA / Cm1, and Cm2 runs from OUT to each power gate. The output devices are resized (MP 8 mm, MN 4 mm) to keep gm of at least 50 mS and conductance of at most 0.1 S at the row 3 end points at ss and 125 C, with cascodes biased hard on.
+     - The hand analysis over every row 1 and 2 condition (``timpa:hand_analysis``) and rows 1 and 2 of ``linamp`` (``linamp:*``).
+   * - 2
+     - A DC bench that fixes the switching-stage source at vout / 20 ohm makes "zero output current" mean Vos / 20 ohm. A sample with +10 mV of offset then sources 0.5 mA and passes the crossover row on the wrong device.
+     - major
+     - In DC analyses the switching-stage source follows V(OUT) / 20 ohm less iout, so the OUT pin current is exactly iout. AC analyses freeze it at its operating point.
+     - The ``linamp`` DC benches (``linamp:*``).
+   * - 3
+     - The planned benches cost 400 CPU-minutes or more on the extracted netlists (a proxy output stage takes 1.7 s per operating point and 5 minutes per 3 us transient), far past the 60 minutes of CI.
+     - blocker
+     - Sign-off runs in a CI form (tt 27 C, ss 125 C, ff -40 C, 10 samples) and a full form for releases and reviews. Calibration confirms three codes in one ngspice process, the flag transient is 0.5 us plus two periods, and the pattern test writes word n while reading word n-1. Bench costs are measured on the first extracted run.
+     - ``.ci/run`` prints the wall time of every step. Bench costs come with each bench (``linamp:*``, ``regfile:*``).
+   * - 4
+     - The headroom budget left out wiring. At ss, 125 C and 2.8 V the stack gives 112.8 mA with no series resistance and 99.8 mA with 0.6 ohm, and minimum contact and via counts alone add 0.45 ohm.
+     - major
+     - The power array's wiring adds at most 0.25 ohm on each side, and every primitive and ``linamp`` is extracted with resistance. The power_drive row holds each rated array to its rating with 0.5 V across it.
+     - ``parasitics = "rc"`` in ``signoff/primitives.toml``, held by ``tests/test_instances.py``. The power_drive row comes with the power array (``primitives:spec:power_drive``).
+   * - 5
+     - Only the PMOS input pair conducts at 0.5 V and only the NMOS pair at 2.8 V, while both conduct at 1.65 V, so gm_EA and with it the unity-gain frequency halve at the ends of the range.
+     - major
+     - The error amplifier steers its tail currents so that gm_EA stays within 15 % from 0.5 V to 2.8 V, and the spread of the unity-gain frequency over the three outputs stays under 1.3 at tt.
+     - Rows 1 and 2 at all three outputs and the hand analysis (``linamp:*``, ``timpa:hand_analysis``).
+   * - 6
+     - With the switching-stage source at its mean, the amplifier current is positive exactly half of each period, so an inverted or late DUTY also averages 50 % and the duty error reads about zero.
+     - major
+     - A DC sweep from -5 to +5 mA reports the largest current at which DUTY disagrees with the sign of iout, and the transient runs with the source offset by +30 mA and -30 mA. A test compares DUTY sample by sample with the device currents on the schematic, and a deliberate-test-bug patch that swaps the comparator inputs must fail both flag rows.
+     - The flag rows of ``linamp`` (``linamp:*``) and the device-current comparison (``timpa:flag_device_currents``).
+   * - 7
+     - An output latch that is transparent while CLK is high passes the freshly precharged read bitline, so RDATA, and with it TRIM, glitches for up to the access time after every rising edge.
+     - minor
+     - A replica column times the read. The output latch opens only after the replica bitline has crossed its threshold and closes at the falling edge, and the pattern test counts any RDATA transition during repeated reads as an error.
+     - The pattern row of ``regfile`` (``regfile:*``).
+   * - 8
+     - MN at 150 fingers of 10 um has 1.5 sense fingers, which cannot be spread evenly over four places.
+     - minor
+     - NMOS power fingers are 5 um wide, so MN has 800 fingers and 8 sense fingers at 4 places. The power-array generator refuses a sense count that does not fill its places evenly.
+     - The power array and its parameter tests (``primitives:spec:sense_ratio``).
+   * - 9
+     - The locked pending list holds rows for the register file and the hybrid regulator, which the first release does not need, and no release is cut while the list holds a row.
+     - minor
+     - None. The list holds every part not yet built, so the first release waits for the register file and the hybrid regulator.
+     - ``signoff/pending``, printed by every CI run.
+   * - 10
+     - The process specification rates the thick-oxide NMOS gate at 3.3 V only from L = 0.6 um.
+     - found while fixing the plan
+     - Every HV NMOS with a rail-to-rail gate uses L = 0.6 um, and every such HV PMOS L = 0.5 um.
+     - ``nhv_power`` and ``phv_power`` in ``designs/primitives/instances.py``, held by ``tests/test_instances.py`` and signed off through ``signoff/primitives.toml``.
+   * - 11
+     - A patch that drops a guard ring from a generator could drop the requirement with it if the list of guarded cells lived in the generators.
+     - found while fixing the plan
+     - The guard-ring check reads the guarded cells from ``designs/guarded.toml``, apart from every generator.
+     - The guard-ring check and its fault (``timpa:fault:guard_ring_removed``).
+   * - 12
+     - In the nested loop the capacitor that sets the bandwidth is Cm1, so halving the driver's capacitor would not show as the specified "Cc halved" fault. The model gives 31 to 46 deg with Cm1 halved at low gm, so row 2 should catch it, but a design with more margin may not.
+     - found while fixing the plan
+     - The fault halves Cm1. If row 2 still passes, the miss is listed and the design is not weakened.
+     - The Cm1 fault (``timpa:fault:cc_halved``).
+
+The reviewers also worked through the DAC switch drive at 1.08 V, ss and -40 C, the DAC range against the spread and its 3.3 % step, the offset budget, the 1:50 sense fault, the 40 uA clip of XOVER above code 31, start-up from zero current, read bitline droop at ff and 125 C, and row 3 drive at the device level, and found them sound.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised the cases below. Nothing was simulated, because neither block is built yet. Each case holds against the plan as written, so its rule is part of the block's description and the block's row in ``signoff/pending`` stays until the block meets it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 34 30
+
+   * - No.
+     - Failing case
+     - Rule for the block
+     - Covered by
+   * - 1
+     - The trim word is read and CLK then stops high. The read bitline is precharged only while CLK is low and has no keeper, so a bit that does not discharge it leaks down (1 nA on 20 fF moves it 0.6 V in 12 us) while the output latch is still open, and TRIM changes.
+     - RDATA holds until another word is read, whatever the length of the clock-high phase: the output latch closes on a self-timed pulse after the read settles, or the read bitline has a keeper stronger than the worst leakage. The pattern bench holds CLK high for a long time at ff and 125 C.
+     - The pattern row of ``regfile`` (``regfile:*``).
+   * - 2
+     - An amplifier whose minor loop or sense regulator oscillates at zero output current still converges in DC, still prints a bandwidth and a margin from AC about that point, and the only transient row crosses the idle region in about 13 ns. No row holds the minor loop's 45 deg.
+     - An extracted transient bench steps the command slightly at each row 2 condition, with vout and iout held, and fails when the ringing does not die away. The minor-loop margin on the schematic is held at 45 deg or more.
+     - The ``linamp`` benches (``linamp:*``).
+   * - 3
+     - Each pass of the pattern test reads a word only in the cycle after its write, so a decoder glitch that overwrites another word, or a 16-word file that ignores the top address bit on both ports, still passes.
+     - After each pass every word is read back with WE low while WADDR and WDATA change, one pass writes the words out of address order, and the Verilog model runs the same pattern.
+     - The pattern row of ``regfile`` (``regfile:*``).
+   * - 4
+     - The replica column has the same load and cell as a real read bitline, so the latch opens as the bitlines cross the threshold, not after they settle. A read stack weaker than the replica's through mismatch then pulses RDATA on every repeated read, and no register-file run has mismatch.
+     - The replica path is slower than the slowest read bitline by a stated margin that covers mismatch at each corner, and the repeated-read part of the pattern bench runs over fixed-seed mismatch samples.
+     - The pattern row of ``regfile`` (``regfile:*``).

@@ -1,0 +1,49 @@
+import pytest
+
+from timpa.cell import ParameterError
+from timpa.primitives import finger_array, guard_ring
+
+
+@pytest.fixture
+def core():
+    return finger_array("core", "sg13_hv_nmos", 2, 1.0, 0.45, bulk=False)
+
+
+def fails(core, parameter, limit_text, **options):
+    with pytest.raises(ParameterError) as raised:
+        guard_ring(core, **({"tap": "p"} | options))
+    assert raised.value.parameter == parameter
+    assert limit_text in str(raised.value)
+
+
+def test_ring_width(core):
+    guard_ring(core, "p", width=0.3)
+    fails(core, "width", "0.3 um", width=0.295)
+    guard_ring(core, "p", width=12.16)
+    fails(core, "width", "12.16 um", width=12.165)
+
+
+def test_space(core):
+    guard_ring(core, "p", space=0)
+    fails(core, "space", "negative", space=-0.005)
+
+
+def test_tap_kind(core):
+    fails(core, "tap", "'p' (substrate) or 'n' (NWell)", tap="nokit")
+
+
+def test_ring_takes_the_bulk_port(core):
+    ring = guard_ring(core, "p")
+    assert ring.subckt.ports == ["D", "G", "S", "B"]
+    assert ring.pin("B").layer == "Metal1"
+
+
+def test_ring_adds_a_port_of_its_own(core):
+    ring = guard_ring(core, "p", net="GR")
+    assert ring.subckt.ports == ["D", "G", "S", "B", "GR"]
+
+
+def test_core_without_bulk_row_cannot_be_a_top_cell(core, tmp_path):
+    with pytest.raises(ValueError, match="pin B is on substrate, not on metal"):
+        core.write(tmp_path)
+    assert list(tmp_path.iterdir()) == []

@@ -1,0 +1,250 @@
+import math
+
+from timpa import tech
+from timpa.cell import Cell, ParameterError, um
+from timpa.primitives.draw import contact_row, metal2_space, spread, width_for
+from timpa.tech import grid_down, grid_up, rule
+
+CONT = rule("Cnt.a")
+VIA = rule("V1.a")
+# source and drain stripe between two gates: a contact and its space to each gate
+STRIPE = CONT + 2 * rule("Cnt.f")
+COLUMN = VIA + 2 * rule("V1.c")
+POLY_BAR = CONT + 2 * rule("Cnt.d")
+# narrower fingers would need a dog-bone diffusion, which is not drawn
+CONTACTED = CONT + 2 * rule("Cnt.c")
+
+
+def device_of(device):
+    if device not in tech.DEVICES:
+        raise ParameterError("device", f"'{device}' is not a device of ihp-sg13g2 ({', '.join(tech.DEVICES)})")
+    return tech.DEVICES[device]
+
+
+def length(parameter, um_value):
+    try:
+        value = tech.nm(um_value)
+    except (TypeError, ValueError):
+        raise ParameterError(parameter, f"{um_value} is not a length in um to the nanometre") from None
+    if not tech.on_grid(value):
+        raise ParameterError(parameter, f"{um_value} um is off the {tech.GRID} nm grid")
+    return value
+
+
+def count(parameter, value, least):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ParameterError(parameter, f"{value!r} is not a whole number")
+    if value < least:
+        raise ParameterError(parameter, f"{value} is under the minimum of {least}")
+    return value
+
+
+class Stripes:
+    """Contacts, vias and metal of one source or drain stripe, and what they carry."""
+
+    def __init__(self, width, gate):
+        self.pitch = gate + STRIPE
+        self.contacts_y = spread(rule("Cnt.c"), width - rule("Cnt.c"), CONT, CONT + rule("Cnt.b"))
+        centre = grid_down(width // 2)
+        height = max(width - 2 * (rule("Cnt.c") - rule("M1.c1")), grid_up(math.ceil(rule("M1.d") / COLUMN)))
+        low = centre - grid_up(height // 2)
+        self.metal1_low = min(low, rule("Cnt.c") - rule("M1.c1"))
+        self.metal1_high = max(low + grid_up(height), width - rule("Cnt.c") + rule("M1.c1"))
+        self.vias_y = spread(self.metal1_low + rule("V1.c1"), self.metal1_high - rule("V1.c1"), VIA, VIA + rule("V1.b"))
+
+    def metal2_most(self):
+        """Widest Metal2 stripe on the finger pitch, in nm."""
+        wide = grid_down(self.pitch - rule("M2.e"))
+        if wide > rule("M2.e.width"):
+            return wide - wide % (2 * tech.GRID)
+        narrow = min(rule("M2.e.width"), self.pitch - rule("M2.b"))
+        return narrow - narrow % (2 * tech.GRID)
+
+    def limits_ma(self):
+        """Current that one stripe carries, by what limits it.
+
+        Vias are spread along the stripe, so the Metal1 between a contact and
+        its nearest via carries at most the stripe current over the via count.
+        """
+        per_via = min(tech.CUT_CURRENT["Via1"], tech.LINE_CURRENT["Metal1"] * COLUMN / 1000)
+        return {
+            "contacts": len(self.contacts_y) * tech.CUT_CURRENT["Cont"],
+            "vias": len(self.vias_y) * per_via,
+            "Metal2 stripes": tech.LINE_CURRENT["Metal2"] * self.metal2_most() / 1000,
+        }
+
+
+def rating_ma(device, nf, w, l):
+    """The most current that a finger array of these sizes can be rated for."""
+    device_of(device)
+    stripes = Stripes(length("w", w), length("l", l))
+    return min(stripes.limits_ma().values()) * nf / min(2, nf)
+
+
+def finger_array(name, device, nf, w, l, dummies=0, gate_ends=1, bulk=True, current_ma=0.0):
+    """A row of nf gate fingers of width w and length l (um) on one diffusion.
+
+    Sources and drains alternate from a source at the left. The gates are strapped
+    in poly and Metal1 at the top, or at both ends. Dummy fingers at each end are
+    tied to the source. With bulk, a tap row below the device carries the B pin;
+    without it, B is the substrate or the NWell and a guard ring or a parent ties it.
+    Contacts, vias and metal are sized for current_ma between D and S.
+    """
+    kind = device_of(device)
+    nf = count("nf", nf, 1)
+    dummies = count("dummies", dummies, 0)
+    width = length("w", w)
+    gate = length("l", l)
+    if width < kind.w_min:
+        raise ParameterError("w", f"{w} um is under the {device} minimum of {kind.w_min / 1000:g} um")
+    if width < CONTACTED:
+        raise ParameterError("w", f"{w} um is under the {CONTACTED / 1000:g} um of a contacted stripe (Cnt.a, Cnt.c)")
+    if width > kind.w_max:
+        raise ParameterError("w", f"{w} um is over the finger maximum of {kind.w_max / 1000:g} um")
+    if gate < kind.l_min:
+        raise ParameterError("l", f"{l} um is under the {device} minimum of {kind.l_min / 1000:g} um ({kind.l_rule})")
+    if gate_ends not in (1, 2):
+        raise ParameterError("gate_ends", f"{gate_ends!r} is not 1 or 2")
+    if not isinstance(current_ma, (int, float)) or isinstance(current_ma, bool) or not current_ma >= 0:
+        raise ParameterError("current_ma", f"{current_ma!r} is not a current of 0 mA or more")
+
+    stripes = Stripes(width, gate)
+    pitch = stripes.pitch
+    gates = nf + 2 * dummies
+    columns = gates + 1
+    active_right = gates * pitch + STRIPE
+
+    def gate_left(index):
+        return index * pitch + STRIPE
+
+    def column_centre(index):
+        return index * pitch + STRIPE // 2
+
+    def role(index):
+        if index < dummies or index > dummies + nf:
+            return "S"
+        return "S" if (index - dummies) % 2 == 0 else "D"
+
+    column_ma = current_ma * min(2, nf) / nf
+    limits = stripes.limits_ma()
+    least = min(limits, key=limits.get)
+    if column_ma > limits[least] + 1e-9:
+        most = limits[least] * nf / min(2, nf)
+        raise ParameterError("current_ma", f"{current_ma} mA is over the {most:g} mA that the {least} carry")
+    contacts_y, vias_y = stripes.contacts_y, stripes.vias_y
+    metal1_low, metal1_high = stripes.metal1_low, stripes.metal1_high
+    metal2_width = max(rule("M2.a"), width_for(column_ma, "Metal2", rule("M2.a")))
+    metal2_width += metal2_width % (2 * tech.GRID)
+    bus_width = width_for(current_ma, "Metal2", rule("M2.a"))
+
+    cell = Cell(name, ["D", "G", "S", "B"])
+    cell.box("Activ", 0, 0, active_right, width)
+
+    # gate straps
+    contact_top_low = max(width + rule("Cnt.e"), metal1_high + rule("M1.b"))
+    strap_low = contact_top_low - rule("Cnt.d")
+    strap_high = strap_low + POLY_BAR
+    first, last = gate_left(dummies), gate_left(dummies + nf - 1) + gate
+    if last - first < POLY_BAR:
+        first = grid_down((first + last - POLY_BAR) // 2)
+        last = first + POLY_BAR
+    bars = [(strap_low, strap_high)]
+    if gate_ends == 2:
+        contact_bottom_high = min(-rule("Cnt.e"), metal1_low - rule("M1.b"))
+        bars.append((contact_bottom_high + rule("Cnt.d") - POLY_BAR, contact_bottom_high + rule("Cnt.d")))
+    gate_bars = []
+    for low, high in bars:
+        cell.box("GatPoly", first, low, last, high)
+        cuts = contact_row(cell, first + rule("Cnt.d"), low, last - rule("Cnt.d"), high)
+        left, right = cuts[0].left - rule("M1.c1"), cuts[-1].right + rule("M1.c1")
+        height = max(CONT, grid_up(math.ceil(rule("M1.d") / (right - left))))
+        bottom = cuts[0].bottom if high > 0 else cuts[0].top - height
+        gate_bars.append(cell.box("Metal1", left, bottom, right, bottom + height))
+    poly_low = bars[1][0] if gate_ends == 2 else -rule("Gat.c")
+    for index in range(dummies, dummies + nf):
+        cell.box("GatPoly", gate_left(index), poly_low, gate_left(index) + gate, strap_high)
+
+    # dummies, tied to the outermost source stripe at each end
+    if dummies:
+        for side in (0, 1):
+            indices = range(0, dummies) if side == 0 else range(dummies + nf, gates)
+            low_x, high_x = gate_left(indices[0]), gate_left(indices[-1]) + gate
+            if high_x - low_x < POLY_BAR:
+                low_x, high_x = (high_x - POLY_BAR, high_x) if side == 0 else (low_x, low_x + POLY_BAR)
+            for index in indices:
+                cell.box("GatPoly", gate_left(index), -rule("Gat.c"), gate_left(index) + gate, strap_high)
+            cell.box("GatPoly", low_x, strap_low, high_x, strap_high)
+            cuts = contact_row(cell, low_x + rule("Cnt.d"), strap_low, high_x - rule("Cnt.d"), strap_high)
+            outer = column_centre(0 if side == 0 else columns - 1)
+            left = min(cuts[0].left - rule("M1.c1"), outer - COLUMN // 2)
+            right = max(cuts[-1].right + rule("M1.c1"), outer + COLUMN // 2)
+            height = max(CONT, grid_up(math.ceil(rule("M1.d") / (right - left))))
+            top = cuts[0].bottom + height
+            cell.box("Metal1", left, cuts[0].bottom, right, top)
+            cell.box("Metal1", outer - COLUMN // 2, metal1_low, outer + COLUMN // 2, top)
+
+    # source and drain stripes
+    via_low, via_high = vias_y[0], vias_y[-1] + VIA
+    source_bus_top = via_low - rule("M2.c1") - metal2_space(bus_width)
+    drain_bus_bottom = via_high + rule("M2.c1") + metal2_space(bus_width)
+    for index in range(columns):
+        x = column_centre(index)
+        for y in contacts_y:
+            cell.box("Cont", x - CONT // 2, y, x + CONT // 2, y + CONT)
+        cell.box("Metal1", x - COLUMN // 2, metal1_low, x + COLUMN // 2, metal1_high)
+        for y in vias_y:
+            cell.box("Via1", x - VIA // 2, y, x + VIA // 2, y + VIA)
+        half = metal2_width // 2
+        if role(index) == "S":
+            cell.box("Metal2", x - half, source_bus_top, x + half, via_high + rule("M2.c1"))
+        else:
+            cell.box("Metal2", x - half, via_low - rule("M2.c1"), x + half, drain_bus_bottom)
+    source_bus = cell.box("Metal2", 0, source_bus_top - bus_width, active_right, source_bus_top)
+    drain_bus = cell.box("Metal2", 0, drain_bus_bottom, active_right, drain_bus_bottom + bus_width)
+
+    # implants and wells
+    poly_bottom = poly_low
+    metal1_bottom = min([metal1_low] + [bar.bottom for bar in gate_bars])
+    if kind.polarity == "p":
+        gate_space = rule("pSD.i1") if kind.thick else rule("pSD.i")
+        implant = cell.box("pSD", -rule("pSD.c"), -gate_space, active_right + rule("pSD.c"), width + gate_space)
+        tap_top = min(implant.bottom - rule("pSD.d1"), poly_bottom - rule("Gat.d"), metal1_bottom - rule("M1.b"))
+    else:
+        gate_space = rule("pSD.j1") if kind.thick else rule("pSD.j")
+        tap_top = min(-gate_space - rule("pSD.c1"), poly_bottom - rule("Gat.d"), metal1_bottom - rule("M1.b"))
+    tap_top = grid_down(tap_top)
+    tap_height = CONT + 2 * rule("Cnt.c")
+    diffusion = [cell.region("Activ").bbox()]
+    if bulk:
+        tap = cell.box("Activ", 0, tap_top - tap_height, active_right, tap_top)
+        contact_row(cell, rule("Cnt.c"), tap.bottom, active_right - rule("Cnt.c"), tap.top)
+        tap_metal = cell.box("Metal1", 0, tap.bottom, active_right, tap.top)
+        if kind.polarity == "n":
+            cell.box("pSD", tap.left - rule("pSD.c1"), tap.bottom - rule("pSD.c1"), tap.right + rule("pSD.c1"), tap.top + rule("pSD.c1"))
+        diffusion.append(tap)
+        cell.add_pin("B", "bulk", "Metal1", tap_metal)
+    else:
+        cell.add_pin("B", "bulk", "NWell" if kind.polarity == "p" else "substrate", cell.region("Activ").bbox())
+    outline = diffusion[0]
+    for box in diffusion[1:]:
+        outline = outline + box
+    if kind.polarity == "p":
+        well = rule("NW.c1") if kind.thick else rule("NW.c")
+        well = max(well, rule("NW.e1") if kind.thick else rule("NW.e"))
+        cell.box("NWell", outline.left - well, outline.bottom - well, outline.right + well, outline.top + well)
+    if kind.thick:
+        cover = (outline + cell.region("GatPoly").bbox()).enlarged(rule("TGO.c"), rule("TGO.c"))
+        if kind.polarity == "p":
+            cover = cover + cell.region("NWell").bbox()
+        cell.box("ThickGateOx", cover.left, cover.bottom, cover.right, cover.top)
+
+    cell.add_pin("D", "signal", "Metal2", drain_bus)
+    cell.add_pin("G", "signal", "Metal1", gate_bars[0])
+    cell.add_pin("S", "signal", "Metal2", source_bus)
+
+    sizes = dict(l=um(gate), ng=1, m=1)
+    cell.subckt.device("M1", ["D", "G", "S", "B"], device, w=um(width * nf), l=um(gate), ng=nf, m=1)
+    if dummies and nf % 2:
+        # the first dummy past an odd count sits between the last drain and a source stripe
+        cell.subckt.device("MD1", ["D", "S", "S", "B"], device, w=um(width), **sizes)
+    return cell

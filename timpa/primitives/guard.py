@@ -1,0 +1,88 @@
+import klayout.db as db
+
+from timpa import tech
+from timpa.cell import Cell, ParameterError
+from timpa.primitives.draw import contact_row
+from timpa.primitives.finger import length
+from timpa.tech import rule
+
+TAPS = ("p", "n")
+RING_LEAST = rule("Cnt.a") + 2 * rule("Cnt.c")
+RING_MOST = rule("Cnt.a") + 2 * rule("LU.d")
+
+
+def clearances(tap, thick):
+    """Space from each child layer to the ring's diffusion, in nm."""
+    found = {"GatPoly": rule("Gat.d"), "Metal1": rule("M1.b")}
+    if tap == "p":
+        found["Activ"] = (rule("pSD.j1") if thick else rule("pSD.j")) + rule("pSD.c1")
+        found["NWell"] = rule("NW.f1") if thick else rule("NW.f")
+    else:
+        found["Activ"] = rule("Act.b")
+        found["pSD"] = rule("pSD.d1") + max(0, rule("Cnt.g1") - rule("Cnt.c"))
+    return found
+
+
+def guard_ring(child, tap, net="B", name=None, width=0.3, space=0.0):
+    """The child inside a closed tap ring: p+ in substrate (tap "p") or n+ in NWell (tap "n").
+
+    The ring is contacted at the minimum pitch along all four sides and carries
+    the port net, which replaces a child port of that name. Its inner edge keeps
+    the least legal distance to the child, plus space (um).
+    """
+    if tap not in TAPS:
+        raise ParameterError("tap", f"{tap!r} is not 'p' (substrate) or 'n' (NWell)")
+    band = length("width", width)
+    extra = length("space", space)
+    if band < RING_LEAST:
+        raise ParameterError("width", f"{width} um is under the {RING_LEAST / 1000:g} um of a contact and its Activ enclosure")
+    if band > RING_MOST:
+        raise ParameterError("width", f"{width} um is over {RING_MOST / 1000:g} um, past the tie extension limit LU.d")
+    if extra < 0:
+        raise ParameterError("space", f"{space} um is negative")
+    ports = list(child.subckt.ports)
+    if net not in ports:
+        ports.append(net)
+    cell = Cell(name or f"{child.name}_guard", ports)
+    cell.place(child, 0, 0, list(child.subckt.ports), name="core")
+    thick = not cell.region("ThickGateOx").is_empty()
+
+    inner = db.Box()
+    for layer, clearance in clearances(tap, thick).items():
+        shapes = cell.region(layer)
+        if not shapes.is_empty():
+            inner = inner + shapes.bbox().enlarged(clearance + extra, clearance + extra)
+    if inner.empty():
+        raise ParameterError("child", f"{child.name} has nothing drawn to guard")
+    outer = inner.enlarged(band, band)
+    sides = [
+        db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        db.Box(outer.left, inner.top, outer.right, outer.top),
+        db.Box(outer.left, inner.bottom, inner.left, inner.top),
+        db.Box(inner.right, inner.bottom, outer.right, inner.top),
+    ]
+    for side in sides:
+        cell.box("Activ", side.left, side.bottom, side.right, side.top)
+        cell.box("Metal1", side.left, side.bottom, side.right, side.top)
+        if tap == "p":
+            grown = side.enlarged(rule("pSD.c1"), rule("pSD.c1"))
+            cell.box("pSD", grown.left, grown.bottom, grown.right, grown.top)
+    rows = [contact_row(cell, side.left + rule("Cnt.c"), side.bottom, side.right - rule("Cnt.c"), side.top) for side in sides[:2]]
+    low, high = rows[0][0].top + rule("Cnt.b"), rows[1][0].bottom - rule("Cnt.b")
+    for side in sides[2:]:
+        contact_row(cell, side.left, low, side.right, high, horizontal=False)
+
+    if tap == "n":
+        well = rule("NW.e1") if thick else rule("NW.e")
+        cover = (outer.enlarged(well, well) + cell.region("NWell").bbox())
+        cell.box("NWell", cover.left, cover.bottom, cover.right, cover.top)
+    if thick:
+        cover = outer.enlarged(rule("TGO.c"), rule("TGO.c")) + cell.region("ThickGateOx").bbox() + cell.region("NWell").bbox()
+        cell.box("ThickGateOx", cover.left, cover.bottom, cover.right, cover.top)
+
+    for pin in child.pins:
+        if pin.name != net:
+            cell.add_pin(pin.name, pin.role, pin.layer, pin.box)
+    cell.add_pin(net, "bulk", "Metal1", sides[0])
+    cell.ring = dict(inner=inner, outer=outer, tap=tap)
+    return cell

@@ -1,0 +1,142 @@
+"""Lengths in nm (one database unit), areas in nm2.
+
+Rule names and values are those of the SG13G2 layout rules. Current ratings are
+those of the SG13G2 Process Specification Rev. 1.2, Section 2.15, at 105 C.
+"""
+
+from dataclasses import dataclass
+
+DBU = 0.001
+GRID = 5
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+    "prBoundary": (189, 0),
+}
+
+METALS = ("Metal1", "Metal2")
+
+RULES = {
+    "Act.a": (150, "Activ width"),
+    "Act.b": (210, "Activ space or notch"),
+    "Act.c": (230, "Activ drain or source extension beyond GatPoly"),
+    "TGO.a": (270, "ThickGateOx extension over Activ"),
+    "TGO.c": (340, "ThickGateOx extension over GatPoly over Activ"),
+    "TGO.f": (860, "ThickGateOx width"),
+    "NW.a": (620, "NWell width"),
+    "NW.c": (310, "NWell enclosure of P+Activ outside ThickGateOx"),
+    "NW.c1": (620, "NWell enclosure of P+Activ inside ThickGateOx"),
+    "NW.e": (240, "NWell enclosure of an NWell tie outside ThickGateOx"),
+    "NW.e1": (620, "NWell enclosure of an NWell tie inside ThickGateOx"),
+    "NW.f": (240, "NWell space to a substrate tie outside ThickGateOx"),
+    "NW.f1": (620, "NWell space to a substrate tie inside ThickGateOx"),
+    "Gat.a": (130, "GatPoly width"),
+    "Gat.a3": (450, "GatPoly width for the channel length of a 3.3 V NFET"),
+    "Gat.a4": (400, "GatPoly width for the channel length of a 3.3 V PFET"),
+    "Gat.b": (180, "GatPoly space or notch"),
+    "Gat.b1": (250, "space between unrelated 3.3 V GatPoly over Activ"),
+    "Gat.c": (180, "GatPoly extension over Activ (end cap)"),
+    "Gat.d": (70, "GatPoly space to Activ"),
+    "pSD.a": (310, "pSD width"),
+    "pSD.c": (180, "pSD enclosure of P+Activ in NWell"),
+    "pSD.c1": (30, "pSD enclosure of P+Activ in PWell"),
+    "pSD.d": (180, "pSD space to unrelated N+Activ in PWell"),
+    "pSD.d1": (30, "pSD space to N+Activ in NWell"),
+    "pSD.i": (300, "pSD enclosure of a PFET gate outside ThickGateOx"),
+    "pSD.i1": (400, "pSD enclosure of a PFET gate inside ThickGateOx"),
+    "pSD.j": (300, "pSD space to an NFET gate outside ThickGateOx"),
+    "pSD.j1": (400, "pSD space to an NFET gate inside ThickGateOx"),
+    "Cnt.a": (160, "Cont width, exact"),
+    "Cnt.b": (180, "Cont space"),
+    "Cnt.c": (70, "Activ enclosure of Cont"),
+    "Cnt.d": (70, "GatPoly enclosure of Cont"),
+    "Cnt.e": (140, "Cont on GatPoly space to Activ"),
+    "Cnt.f": (110, "Cont on Activ space to GatPoly"),
+    "Cnt.g1": (90, "pSD space to Cont on nSD-Activ"),
+    "Cnt.g2": (90, "pSD overlap of Cont on pSD-Activ"),
+    "M1.a": (160, "Metal1 width"),
+    "M1.b": (180, "Metal1 space or notch"),
+    "M1.c1": (50, "Metal1 end cap enclosure of Cont"),
+    "M1.d": (90_000, "Metal1 area, nm2"),
+    "M1.e": (220, "Metal1 space beside a line wider than 0.3 um over a run of more than 1 um"),
+    "M1.f": (600, "Metal1 space beside a line wider than 10 um over a run of more than 10 um"),
+    "V1.a": (190, "Via1 width, exact"),
+    "V1.b": (220, "Via1 space"),
+    "V1.c": (10, "Metal1 enclosure of Via1"),
+    "V1.c1": (50, "Metal1 end cap enclosure of Via1"),
+    "M2.a": (200, "Metal2 width"),
+    "M2.b": (210, "Metal2 space or notch"),
+    "M2.c": (5, "Metal2 enclosure of Via1"),
+    "M2.c1": (50, "Metal2 end cap enclosure of Via1"),
+    "M2.d": (144_000, "Metal2 area, nm2"),
+    "M2.e": (240, "Metal2 space beside a line wider than 0.39 um over a run of more than 1 um"),
+    "M2.f": (600, "Metal2 space beside a line wider than 10 um over a run of more than 10 um"),
+    "M2.e.width": (390, "line width above which M2.e applies"),
+    "M2.f.width": (10_000, "line width above which M2.f applies"),
+    "LU.a": (20_000, "distance from P+Activ in NWell to an NWell tie"),
+    "LU.b": (20_000, "distance from N+Activ in PWell to a substrate tie"),
+    "LU.d": (6_000, "extension of tie Activ beyond Cont"),
+}
+
+
+def rule(name):
+    """The value of a layout rule, in nm (nm2 for areas)."""
+    return RULES[name][0]
+
+
+# mA per um of line width, and mA per cut
+LINE_CURRENT = {"Metal1": 1.0, "Metal2": 2.0}
+CUT_CURRENT = {"Cont": 0.3, "Via1": 0.4}
+
+
+def on_grid(value):
+    return value % GRID == 0
+
+
+def grid_up(value):
+    return -(-value // GRID) * GRID
+
+
+def grid_down(value):
+    return (value // GRID) * GRID
+
+
+def nm(um):
+    """um to nm, refusing what is not a whole nanometre."""
+    value = round(um * 1000)
+    if abs(value - um * 1000) > 1e-6:
+        raise ValueError(f"{um} um is not a whole number of nanometres")
+    return value
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    polarity: str
+    thick: bool
+    l_min: int
+    w_min: int
+    w_max: int
+    l_rule: str
+
+
+# Finger widths follow the kit's device minimum (0.15 um thin oxide, 0.3 um
+# thick oxide) and the project's 10 um finger limit.
+DEVICES = {
+    "sg13_lv_nmos": Device("sg13_lv_nmos", "n", False, rule("Gat.a"), 150, 10_000, "Gat.a"),
+    "sg13_lv_pmos": Device("sg13_lv_pmos", "p", False, rule("Gat.a"), 150, 10_000, "Gat.a"),
+    "sg13_hv_nmos": Device("sg13_hv_nmos", "n", True, rule("Gat.a3"), 300, 10_000, "Gat.a3"),
+    "sg13_hv_pmos": Device("sg13_hv_pmos", "p", True, rule("Gat.a4"), 300, 10_000, "Gat.a4"),
+}
