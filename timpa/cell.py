@@ -108,15 +108,23 @@ class Cell:
                 return pin
         raise KeyError(f"{self.name} has no pin {name}")
 
-    def place(self, child, x, y, nets, name=None):
-        """Place a child cell with its origin at (x, y) and instantiate its subcircuit on nets."""
+    def place(self, child, x, y, nets, name=None, rotation=0, mirror=False):
+        """Place a child with its origin at (x, y) and its subcircuit on nets. Returns the transformation.
+
+        The child is mirrored about the x axis first, then turned by rotation
+        (degrees, a multiple of 90). Map a child's pin box with trans * box.
+        """
+        if rotation % 90:
+            raise ParameterError("rotation", f"{rotation} is not a multiple of 90 degrees")
+        trans = db.Trans(rotation // 90 % 4, mirror, x, y)
+        self.subckt.instance(name or f"{child.name}_{len(self.subckt.lines)}", nets, child.subckt)
         index = self.layout.cell_by_name(child.name) if self.layout.has_cell(child.name) else None
         if index is None:
             target = self.layout.create_cell(child.name)
             target.copy_tree(child.cell)
             index = target.cell_index()
-        self.cell.insert(db.CellInstArray(index, db.Trans(x, y)))
-        self.subckt.instance(name or f"{child.name}_{len(self.subckt.lines)}", nets, child.subckt)
+        self.cell.insert(db.CellInstArray(index, trans))
+        return trans
 
     def problems(self):
         """What stops the cell from being written as a top cell."""
