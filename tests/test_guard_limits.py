@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from timpa.cell import ParameterError
@@ -47,3 +48,15 @@ def test_core_without_bulk_row_cannot_be_a_top_cell(core, tmp_path):
     with pytest.raises(ValueError, match="pin B is on substrate, not on metal"):
         core.write(tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("width, space", [(0.3, 180), (0.305, 220), (1.25, 220)])
+def test_ring_metal_keeps_its_wide_line_space(core, width, space):
+    # a ring wider than 0.3 um is a wide Metal1 line under M1.e
+    ring = guard_ring(core, "p", width=width)
+    inner = ring.ring["inner"]
+    child = ring.region("Metal1") & db.Region(inner)
+    gaps = [inner.top - child.bbox().top, child.bbox().bottom - inner.bottom,
+            child.bbox().left - inner.left, inner.right - child.bbox().right]
+    assert min(gaps) >= space
+    assert min(gaps) < space + 100

@@ -20,6 +20,10 @@ EXPECTED = {
     "phv_power": [("sg13_hv_pmos", 80, 0.5, 8, "D G S B")],
     "nlv_min": [("sg13_lv_nmos", 0.3, 0.13, 1, "D G S B")],
     "plv_min": [("sg13_lv_pmos", 0.3, 0.13, 1, "D G S B")],
+    "nhv_odd_wide_ring": [("sg13_hv_nmos", 7.05, 1.0, 3, "D G S B"), ("sg13_hv_nmos", 2.35, 1.0, 1, "D S S B")],
+    "phv_rated_guard": [("sg13_hv_pmos", 70, 0.4, 7, "D G S B"), ("sg13_hv_pmos", 10, 0.4, 1, "D S S B")],
+    "nlv_rated": [("sg13_lv_nmos", 1.28, 0.135, 2, "D G S B")],
+    "plv_long_guard": [("sg13_lv_pmos", 4, 2.0, 4, "D G S B")],
 }
 
 
@@ -126,7 +130,7 @@ def test_everything_is_on_the_grid(written, name):
                 assert point.x % tech.GRID == 0 and point.y % tech.GRID == 0, f"{layout.get_info(index)} at {point}"
 
 
-@pytest.mark.parametrize("name", [name for name in sorted(EXPECTED) if name.endswith("_guard")])
+@pytest.mark.parametrize("name", [name for name in sorted(EXPECTED) if "_guard" in name or "_ring" in name])
 def test_guard_ring_is_closed_and_contacted_on_every_side(written, name):
     folder, cells = written
     cell = next(cell for cell in cells if cell.name == name)

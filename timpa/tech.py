@@ -72,6 +72,8 @@ RULES = {
     "M1.d": (90_000, "Metal1 area, nm2"),
     "M1.e": (220, "Metal1 space beside a line wider than 0.3 um over a run of more than 1 um"),
     "M1.f": (600, "Metal1 space beside a line wider than 10 um over a run of more than 10 um"),
+    "M1.e.width": (300, "line width above which M1.e applies"),
+    "M1.f.width": (10_000, "line width above which M1.f applies"),
     "V1.a": (190, "Via1 width, exact"),
     "V1.b": (220, "Via1 space"),
     "V1.c": (10, "Metal1 enclosure of Via1"),

@@ -1,6 +1,6 @@
 import sys
 
-from timpa.primitives import finger_array, guard_ring
+from timpa.primitives import finger_array, guard_ring, rating_ma
 
 # power-stage finger: 100 mA over 800 fingers
 FINGER_MA = 0.125
@@ -22,6 +22,17 @@ def instances():
                                   gate_ends=2, current_ma=FINGER_MA * nf_power))
     for polarity, device in (("n", "sg13_lv_nmos"), ("p", "sg13_lv_pmos")):
         cells.append(finger_array(f"{polarity}lv_min", device, nf=1, w=0.3, l=0.13))
+
+    # odd counts, long gates, wide rings and full ratings
+    core = finger_array("nhv_odd_core", "sg13_hv_nmos", nf=3, w=2.35, l=1.0, dummies=3, bulk=False)
+    cells.append(guard_ring(core, "p", name="nhv_odd_wide_ring", width=1.25, space=0.2))
+    core = finger_array("phv_rated_core", "sg13_hv_pmos", nf=7, w=10, l=0.4, dummies=1, bulk=False,
+                        current_ma=rating_ma("sg13_hv_pmos", 7, 10, 0.4))
+    cells.append(guard_ring(core, "n", name="phv_rated_guard", width=0.5))
+    cells.append(finger_array("nlv_rated", "sg13_lv_nmos", nf=2, w=0.64, l=0.135, gate_ends=2,
+                              current_ma=rating_ma("sg13_lv_nmos", 2, 0.64, 0.135)))
+    core = finger_array("plv_long_core", "sg13_lv_pmos", nf=4, w=1.0, l=2.0, dummies=2, gate_ends=2, bulk=False)
+    cells.append(guard_ring(core, "n", name="plv_long_guard", width=0.5))
     return cells
 
 

@@ -30,6 +30,14 @@ def width_for(current_ma, layer, least):
     return max(least, grid_up(math.ceil(current_ma / tech.LINE_CURRENT[layer] * 1000 - 1e-6)))
 
 
+def metal1_space(width):
+    if width > rule("M1.f.width"):
+        return rule("M1.f")
+    if width > rule("M1.e.width"):
+        return rule("M1.e")
+    return rule("M1.b")
+
+
 def metal2_space(width):
     if width > rule("M2.f.width"):
         return rule("M2.f")

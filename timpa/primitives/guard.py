@@ -2,7 +2,7 @@ import klayout.db as db
 
 from timpa import tech
 from timpa.cell import Cell, ParameterError
-from timpa.primitives.draw import contact_row
+from timpa.primitives.draw import contact_row, metal1_space
 from timpa.primitives.finger import length
 from timpa.tech import rule
 
@@ -11,9 +11,9 @@ RING_LEAST = rule("Cnt.a") + 2 * rule("Cnt.c")
 RING_MOST = rule("Cnt.a") + 2 * rule("LU.d")
 
 
-def clearances(tap, thick):
+def clearances(tap, thick, band):
     """Space from each child layer to the ring's diffusion, in nm."""
-    found = {"GatPoly": rule("Gat.d"), "Metal1": rule("M1.b")}
+    found = {"GatPoly": rule("Gat.d"), "Metal1": metal1_space(band)}
     if tap == "p":
         found["Activ"] = (rule("pSD.j1") if thick else rule("pSD.j")) + rule("pSD.c1")
         found["NWell"] = rule("NW.f1") if thick else rule("NW.f")
@@ -48,7 +48,7 @@ def guard_ring(child, tap, net="B", name=None, width=0.3, space=0.0):
     thick = not cell.region("ThickGateOx").is_empty()
 
     inner = db.Box()
-    for layer, clearance in clearances(tap, thick).items():
+    for layer, clearance in clearances(tap, thick, band).items():
         shapes = cell.region(layer)
         if not shapes.is_empty():
             inner = inner + shapes.bbox().enlarged(clearance + extra, clearance + extra)

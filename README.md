@@ -54,8 +54,12 @@ The power array, common-centroid pair, cascode mirror, rppd and cap_cmim unit ar
 | `nhv_power` | HV NMOS | 5 x 5 / 0.6 | 1 | 2 | tap row | 0.625 mA |
 | `phv_power` | HV PMOS | 8 x 10 / 0.5 | 1 | 2 | tap row | 1 mA |
 | `nlv_min`, `plv_min` | LV NMOS, PMOS | 1 x 0.3 / 0.13 | 0 | 1 | tap row | 0 |
+| `nhv_odd_wide_ring` | HV NMOS | 3 x 2.35 / 1.0 | 3 | 1 | p ring 1.25 um wide, 0.2 um further out | 0 |
+| `phv_rated_guard` | HV PMOS | 7 x 10 / 0.4 | 1 | 1 | n ring 0.5 um wide | 3.78 mA, its full rating |
+| `nlv_rated` | LV NMOS | 2 x 0.64 / 0.135 | 0 | 2 | tap row | 0.21 mA, its full rating |
+| `plv_long_guard` | LV PMOS | 4 x 1 / 2.0 | 2 | 2 | n ring 0.5 um wide | 0 |
 
-The power-stage instances use the gate lengths at which the SG13G2 Process Specification (Rev. 1.2, Sections 2.4 and 2.5) rates the thick-oxide gate for 3.3 V, and carry 0.125 mA per finger, the share of one finger in a 100 mA array of 800.
+The last four cover odd finger counts, whose first right-hand dummy is an off device in the netlist, long gates, rings wider than 0.3 um (which keep the wide-line Metal1 space M1.e) and arrays at their full rating. The power-stage instances use the gate lengths at which the SG13G2 Process Specification (Rev. 1.2, Sections 2.4 and 2.5) rates the thick-oxide gate for 3.3 V, and carry 0.125 mA per finger, the share of one finger in a 100 mA array of 800.
 
 ## Documents
 
