@@ -60,3 +60,15 @@ def test_ring_metal_keeps_its_wide_line_space(core, width, space):
             child.bbox().left - inner.left, inner.right - child.bbox().right]
     assert min(gaps) >= space
     assert min(gaps) < space + 100
+
+
+def test_n_ring_refuses_a_child_with_nmos(core):
+    fails(core, "tap", "port B is its substrate", tap="n")
+    fails(core, "tap", "N+ diffusion lies in substrate", tap="n", net="GR")
+
+
+def test_ring_must_tie_the_bulk_that_it_replaces():
+    pmos = finger_array("pcore", "sg13_hv_pmos", 2, 1.0, 0.4, bulk=False)
+    fails(pmos, "tap", "port B is its NWell", tap="p")
+    guard_ring(pmos, "n")
+    guard_ring(pmos, "p", net="GR")

@@ -40,6 +40,14 @@ def guard_ring(child, tap, net="B", name=None, width=0.3, space=0.0):
         raise ParameterError("width", f"{width} um is over {RING_MOST / 1000:g} um, past the tie extension limit LU.d")
     if extra < 0:
         raise ParameterError("space", f"{space} um is negative")
+    ties = {"p": "substrate", "n": "NWell"}
+    for pin in child.pins:
+        if pin.name == net and pin.layer in ties.values() and pin.layer != ties[tap]:
+            raise ParameterError("tap", f"the {tap} ring ties the {ties[tap]}, but {child.name} port {net} is its {pin.layer}")
+    if tap == "n":
+        exposed = child.region("Activ") - child.region("pSD") - child.region("NWell")
+        if not exposed.is_empty():
+            raise ParameterError("tap", f"an n ring puts NWell over {child.name}, whose N+ diffusion lies in substrate")
     ports = list(child.subckt.ports)
     if net not in ports:
         ports.append(net)
