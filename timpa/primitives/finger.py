@@ -202,32 +202,28 @@ def finger_array(name, device, nf, w, l, dummies=0, gate_ends=1, bulk=True, curr
     source_bus = cell.box("Metal2", 0, source_bus_top - bus_width, active_right, source_bus_top)
     drain_bus = cell.box("Metal2", 0, drain_bus_bottom, active_right, drain_bus_bottom + bus_width)
 
-    # implants and wells
-    poly_bottom = poly_low
+    # implants, bulk tap and wells
     metal1_bottom = min([metal1_low] + [bar.bottom for bar in gate_bars])
     if kind.polarity == "p":
         gate_space = rule("pSD.i1") if kind.thick else rule("pSD.i")
         implant = cell.box("pSD", -rule("pSD.c"), -gate_space, active_right + rule("pSD.c"), width + gate_space)
-        tap_top = min(implant.bottom - rule("pSD.d1"), poly_bottom - rule("Gat.d"), metal1_bottom - rule("M1.b"))
+        tap_top = implant.bottom - rule("pSD.d1")
     else:
         gate_space = rule("pSD.j1") if kind.thick else rule("pSD.j")
-        tap_top = min(-gate_space - rule("pSD.c1"), poly_bottom - rule("Gat.d"), metal1_bottom - rule("M1.b"))
-    tap_top = grid_down(tap_top)
-    tap_height = CONT + 2 * rule("Cnt.c")
-    diffusion = [cell.region("Activ").bbox()]
+        tap_top = -gate_space - rule("pSD.c1")
+    tap_top = grid_down(min(tap_top, poly_low - rule("Gat.d"), metal1_bottom - rule("M1.b")))
+    outline = cell.region("Activ").bbox()
     if bulk:
-        tap = cell.box("Activ", 0, tap_top - tap_height, active_right, tap_top)
+        tap = cell.box("Activ", 0, tap_top - CONTACTED, active_right, tap_top)
         contact_row(cell, rule("Cnt.c"), tap.bottom, active_right - rule("Cnt.c"), tap.top)
         tap_metal = cell.box("Metal1", 0, tap.bottom, active_right, tap.top)
         if kind.polarity == "n":
-            cell.box("pSD", tap.left - rule("pSD.c1"), tap.bottom - rule("pSD.c1"), tap.right + rule("pSD.c1"), tap.top + rule("pSD.c1"))
-        diffusion.append(tap)
+            grown = tap.enlarged(rule("pSD.c1"), rule("pSD.c1"))
+            cell.box("pSD", grown.left, grown.bottom, grown.right, grown.top)
+        outline = outline + tap
         cell.add_pin("B", "bulk", "Metal1", tap_metal)
     else:
-        cell.add_pin("B", "bulk", "NWell" if kind.polarity == "p" else "substrate", cell.region("Activ").bbox())
-    outline = diffusion[0]
-    for box in diffusion[1:]:
-        outline = outline + box
+        cell.add_pin("B", "bulk", "NWell" if kind.polarity == "p" else "substrate", outline)
     if kind.polarity == "p":
         well = rule("NW.c1") if kind.thick else rule("NW.c")
         well = max(well, rule("NW.e1") if kind.thick else rule("NW.e"))

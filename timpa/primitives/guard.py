@@ -1,6 +1,5 @@
 import klayout.db as db
 
-from timpa import tech
 from timpa.cell import Cell, ParameterError
 from timpa.primitives.draw import contact_row, metal1_space
 from timpa.primitives.finger import length
@@ -82,7 +81,7 @@ def guard_ring(child, tap, net="B", name=None, width=0.3, space=0.0):
 
     if tap == "n":
         well = rule("NW.e1") if thick else rule("NW.e")
-        cover = (outer.enlarged(well, well) + cell.region("NWell").bbox())
+        cover = outer.enlarged(well, well) + cell.region("NWell").bbox()
         cell.box("NWell", cover.left, cover.bottom, cover.right, cover.top)
     if thick:
         cover = outer.enlarged(rule("TGO.c"), rule("TGO.c")) + cell.region("ThickGateOx").bbox() + cell.region("NWell").bbox()
