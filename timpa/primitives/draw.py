@@ -30,17 +30,11 @@ def width_for(current_ma, layer, least):
     return max(least, grid_up(math.ceil(current_ma / tech.LINE_CURRENT[layer] * 1000 - 1e-6)))
 
 
-def metal1_space(width):
-    if width > rule("M1.f.width"):
-        return rule("M1.f")
-    if width > rule("M1.e.width"):
-        return rule("M1.e")
-    return rule("M1.b")
-
-
-def metal2_space(width):
-    if width > rule("M2.f.width"):
-        return rule("M2.f")
-    if width > rule("M2.e.width"):
-        return rule("M2.e")
-    return rule("M2.b")
+def metal_space(layer, width):
+    """Space beside a line of this width, by the wide-line rules."""
+    prefix = {"Metal1": "M1", "Metal2": "M2"}[layer]
+    if width > rule(f"{prefix}.f.width"):
+        return rule(f"{prefix}.f")
+    if width > rule(f"{prefix}.e.width"):
+        return rule(f"{prefix}.e")
+    return rule(f"{prefix}.b")

@@ -2,7 +2,7 @@ import math
 
 from timpa import tech
 from timpa.cell import Cell, ParameterError, um
-from timpa.primitives.draw import contact_row, metal2_space, spread, width_for
+from timpa.primitives.draw import contact_row, metal_space, spread, width_for
 from timpa.tech import grid_down, grid_up, rule
 
 CONT = rule("Cnt.a")
@@ -185,8 +185,8 @@ def finger_array(name, device, nf, w, l, dummies=0, gate_ends=1, bulk=True, curr
 
     # source and drain stripes
     via_low, via_high = vias_y[0], vias_y[-1] + VIA
-    source_bus_top = via_low - rule("M2.c1") - metal2_space(bus_width)
-    drain_bus_bottom = via_high + rule("M2.c1") + metal2_space(bus_width)
+    source_bus_top = via_low - rule("M2.c1") - metal_space("Metal2", bus_width)
+    drain_bus_bottom = via_high + rule("M2.c1") + metal_space("Metal2", bus_width)
     for index in range(columns):
         x = column_centre(index)
         for y in contacts_y:

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from timpa.cell import Cell, ParameterError
-from timpa.primitives.draw import contact_row, metal1_space
+from timpa.primitives.draw import contact_row, metal_space
 from timpa.primitives.finger import length
 from timpa.tech import rule
 
@@ -12,7 +12,7 @@ RING_MOST = rule("Cnt.a") + 2 * rule("LU.d")
 
 def clearances(tap, thick, band):
     """Space from each child layer to the ring's diffusion, in nm."""
-    found = {"GatPoly": rule("Gat.d"), "Metal1": metal1_space(band)}
+    found = {"GatPoly": rule("Gat.d"), "Metal1": metal_space("Metal1", band)}
     if tap == "p":
         found["Activ"] = (rule("pSD.j1") if thick else rule("pSD.j")) + rule("pSD.c1")
         found["NWell"] = rule("NW.f1") if thick else rule("NW.f")
