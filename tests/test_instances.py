@@ -26,6 +26,8 @@ EXPECTED = {
     "plv_long_guard": [("sg13_lv_pmos", 4, 2.0, 4, "D G S B")],
 }
 
+RINGED = [name for name in sorted(EXPECTED) if "_guard" in name or "_ring" in name]
+
 
 def number(text):
     assert text.endswith("u"), text
@@ -74,6 +76,7 @@ def test_configuration_lists_every_instance(written):
     assert sorted(configuration["library"]["cells"]) == sorted(cell.name for cell in cells)
     assert configuration["library"]["parasitics"] == "rc"
     assert sorted(EXPECTED) == sorted(cell.name for cell in cells)
+    assert sorted(RINGED) == sorted(cell.name for cell in cells if hasattr(cell, "ring"))
 
 
 @pytest.mark.parametrize("name", sorted(EXPECTED))
@@ -130,7 +133,7 @@ def test_everything_is_on_the_grid(written, name):
                 assert point.x % tech.GRID == 0 and point.y % tech.GRID == 0, f"{layout.get_info(index)} at {point}"
 
 
-@pytest.mark.parametrize("name", [name for name in sorted(EXPECTED) if "_guard" in name or "_ring" in name])
+@pytest.mark.parametrize("name", RINGED)
 def test_guard_ring_is_closed_and_contacted_on_every_side(written, name):
     folder, cells = written
     cell = next(cell for cell in cells if cell.name == name)
