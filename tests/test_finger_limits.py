@@ -95,3 +95,26 @@ def test_failed_generator_writes_nothing(tmp_path):
     with pytest.raises(ParameterError):
         finger_array("probe", "nokit", 1, 1.0, 0.45).write(tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("parameter", ["w", "l"])
+@pytest.mark.parametrize("value", [float("inf"), float("-inf"), float("nan"), True])
+def test_length_that_is_no_length(parameter, value):
+    fails(parameter, "not a length", **{parameter: value})
+
+
+def test_length_past_the_layout_coordinates():
+    fails("l", "coordinates", l=2147483.65)
+    fails("l", "coordinates", l=1e300)
+
+
+@pytest.mark.parametrize("value", ["no", 1, None])
+def test_bulk_is_a_boolean(value):
+    passes(bulk=False)
+    fails("bulk", "True or False", bulk=value)
+
+
+def test_gate_ends_refuses_a_boolean():
+    fails("gate_ends", "1 or 2", gate_ends=True)
+    fails("gate_ends", "1 or 2", gate_ends=2.0)
+

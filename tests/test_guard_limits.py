@@ -39,8 +39,9 @@ def test_ring_takes_the_bulk_port(core):
     assert ring.pin("B").layer == "Metal1"
 
 
-def test_ring_adds_a_port_of_its_own(core):
-    ring = guard_ring(core, "p", net="GR")
+def test_ring_adds_a_port_of_its_own():
+    pmos = finger_array("pcore", "sg13_hv_pmos", 2, 1.0, 0.4, bulk=False)
+    ring = guard_ring(pmos, "p", net="GR")
     assert ring.subckt.ports == ["D", "G", "S", "B", "GR"]
 
 
@@ -72,3 +73,28 @@ def test_ring_must_tie_the_bulk_that_it_replaces():
     fails(pmos, "tap", "port B is its NWell", tap="p")
     guard_ring(pmos, "n")
     guard_ring(pmos, "p", net="GR")
+
+
+@pytest.mark.parametrize("option", ["width", "space"])
+def test_length_that_is_no_length(core, option):
+    fails(core, option, "not a length", **{option: float("inf")})
+
+
+@pytest.mark.parametrize("port", ["D", "G", "S"])
+def test_ring_refuses_a_signal_port_as_its_net(core, port):
+    fails(core, "net", f"{port} is the signal port", net=port)
+
+
+def test_ring_net_names_the_bulk_that_it_ties(core):
+    # a p ring ties the substrate, which is the tapless core's B
+    fails(core, "net", "name the ring B", net="GR")
+    tapped = finger_array("tapped", "sg13_hv_nmos", 2, 1.0, 0.45)
+    fails(tapped, "net", "name the ring B", net="GR")
+    guard_ring(tapped, "p")
+
+
+def test_ring_refuses_a_tap_row_of_the_other_body():
+    tapped = finger_array("ptapped", "sg13_hv_pmos", 2, 1.0, 0.4)
+    fails(tapped, "tap", "port B is its NWell", tap="p")
+    guard_ring(tapped, "p", net="GR")
+    guard_ring(tapped, "n")

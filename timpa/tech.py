@@ -8,6 +8,7 @@ from dataclasses import dataclass
 
 DBU = 0.001
 GRID = 5
+COORDINATE_MOST = 2**31 - 1
 
 LAYERS = {
     "Activ": (1, 0),

@@ -22,10 +22,14 @@ def device_of(device):
 
 
 def length(parameter, um_value):
+    if isinstance(um_value, bool):
+        raise ParameterError(parameter, f"{um_value!r} is not a length in um")
     try:
         value = tech.nm(um_value)
-    except (TypeError, ValueError):
+    except (TypeError, ValueError, OverflowError):
         raise ParameterError(parameter, f"{um_value} is not a length in um to the nanometre") from None
+    if abs(value) > tech.COORDINATE_MOST:
+        raise ParameterError(parameter, f"{um_value} um is past the layout's 32-bit coordinates")
     if not tech.on_grid(value):
         raise ParameterError(parameter, f"{um_value} um is off the {tech.GRID} nm grid")
     return value
@@ -103,8 +107,10 @@ def finger_array(name, device, nf, w, l, dummies=0, gate_ends=1, bulk=True, curr
         raise ParameterError("w", f"{w} um is over the finger maximum of {kind.w_max / 1000:g} um")
     if gate < kind.l_min:
         raise ParameterError("l", f"{l} um is under the {device} minimum of {kind.l_min / 1000:g} um ({kind.l_rule})")
-    if gate_ends not in (1, 2):
+    if isinstance(gate_ends, bool) or not isinstance(gate_ends, int) or gate_ends not in (1, 2):
         raise ParameterError("gate_ends", f"{gate_ends!r} is not 1 or 2")
+    if not isinstance(bulk, bool):
+        raise ParameterError("bulk", f"{bulk!r} is not True or False")
     if not isinstance(current_ma, (int, float)) or isinstance(current_ma, bool) or not current_ma >= 0:
         raise ParameterError("current_ma", f"{current_ma!r} is not a current of 0 mA or more")
 

@@ -26,8 +26,9 @@ def guard_ring(child, tap, net="B", name=None, width=0.3, space=0.0):
     """The child inside a closed tap ring: p+ in substrate (tap "p") or n+ in NWell (tap "n").
 
     The ring is contacted at the minimum pitch along all four sides and carries
-    the port net, which replaces a child port of that name. Its inner edge keeps
-    the least legal distance to the child, plus space (um).
+    the port net. A child bulk port on the body that the ring ties must have that
+    name, and the ring takes it over. Its inner edge keeps the least legal
+    distance to the child, plus space (um).
     """
     if tap not in TAPS:
         raise ParameterError("tap", f"{tap!r} is not 'p' (substrate) or 'n' (NWell)")
@@ -39,10 +40,17 @@ def guard_ring(child, tap, net="B", name=None, width=0.3, space=0.0):
         raise ParameterError("width", f"{width} um is over {RING_MOST / 1000:g} um, past the tie extension limit LU.d")
     if extra < 0:
         raise ParameterError("space", f"{space} um is negative")
-    ties = {"p": "substrate", "n": "NWell"}
+    body = {"p": "substrate", "n": "NWell"}[tap]
+    wells = child.region("NWell")
     for pin in child.pins:
-        if pin.name == net and pin.layer in ties.values() and pin.layer != ties[tap]:
-            raise ParameterError("tap", f"the {tap} ring ties the {ties[tap]}, but {child.name} port {net} is its {pin.layer}")
+        if pin.name == net and pin.role != "bulk":
+            raise ParameterError("net", f"{net} is the {pin.role} port of {child.name}; a ring can take only the bulk port that it ties")
+    for pin in [pin for pin in child.pins if pin.role == "bulk"]:
+        tied = pin.layer if pin.layer in ("substrate", "NWell") else "NWell" if wells.interacting(db.Region(pin.box)).count() else "substrate"
+        if pin.name == net and tied != body:
+            raise ParameterError("tap", f"the {tap} ring ties the {body}, but {child.name} port {net} is its {tied}")
+        if pin.name != net and tied == body:
+            raise ParameterError("net", f"the {tap} ring ties the {body}, which is {child.name} port {pin.name}; name the ring {pin.name}")
     if tap == "n":
         exposed = child.region("Activ") - child.region("pSD") - child.region("NWell")
         if not exposed.is_empty():

@@ -31,14 +31,14 @@ A pin file has one line per port, in port order: name, role (`signal`, `supply` 
 
 | Primitive | Parameters | Ports |
 |---|---|---|
-| `finger_array` | `name`, `device` (`sg13_hv_nmos`, `sg13_hv_pmos`, `sg13_lv_nmos`, `sg13_lv_pmos`), `nf` fingers, finger width `w` (0.3 to 10 um), length `l` (0.45, 0.4 or 0.13 um and up), `dummies` per end, `gate_ends` (1 or 2), `bulk` (tap row), `current_ma` rating | D G S B |
+| `finger_array` | `name`, `device` (`sg13_hv_nmos`, `sg13_hv_pmos`, `sg13_lv_nmos`, `sg13_lv_pmos`), `nf` fingers, finger width `w` (0.3 to 10 um), length `l` (0.45, 0.4 or 0.13 um and up), `dummies` per end, `gate_ends` (1 or 2), `bulk` (`True` for a tap row), `current_ma` rating | D G S B |
 | `guard_ring` | `child` cell, `tap` (`p` in substrate, `n` in NWell), `net` (default `B`), ring `width` (0.3 to 12.16 um), extra `space` | the child's ports and `net` |
 
 A finger array alternates source and drain stripes from a source at the left. The gates are strapped in poly and Metal1 at the top (`G`), and also at the bottom when `gate_ends` is 2. Every source and drain stripe is contacted along its length and carried up to Metal2 by a column of vias. The drain stripes meet in a Metal2 bus above the device (`D`) and the source stripes in one below it (`S`). Dummy fingers are tied to the source through a poly strap of their own. When the finger count is odd, the first dummy at the right end lies between the last drain and a source stripe, so the netlist carries it as an off device. With `bulk`, a tap row below the device carries `B` in Metal1. Without it, `B` is the substrate or the NWell, and the cell can only be placed inside a guard ring or a parent that ties it.
 
 The stripes are sized for `current_ma` between D and S from the current ratings of the SG13G2 Process Specification Rev. 1.2, Section 2.15 (at 105 C): 0.3 mA per contact, 0.4 mA per via, 1 mA/um of Metal1 and 2 mA/um of Metal2. `rating_ma(device, nf, w, l)` gives the largest rating that the drawn stripes carry. A larger `current_ma` is refused with the part that limits it.
 
-The guard ring places its child at the origin and draws a closed ring of tap diffusion at the least legal distance from it, contacted at the minimum pitch on all four sides. An `n` ring also draws the NWell over the child, and a ring around a thick-oxide child lies inside ThickGateOx. The ring carries `net`, which replaces a child port of the same name.
+The guard ring places its child at the origin and draws a closed ring of tap diffusion at the least legal distance from it, contacted at the minimum pitch on all four sides. An `n` ring also draws the NWell over the child, and a ring around a thick-oxide child lies inside ThickGateOx. The ring carries `net`. When the child has a bulk port on the body that the ring ties (the substrate for `p`, the NWell for `n`), `net` must be that port's name, and the ring takes the port over. Otherwise `net` is a new port. A `net` that names a signal port, or a bulk port on the other body, is refused.
 
 The power array, common-centroid pair, cascode mirror, rppd and cap_cmim unit arrays are not built yet. Their rows stand in `signoff/pending`.
 
