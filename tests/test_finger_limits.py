@@ -1,5 +1,6 @@
 import pytest
 
+from timpa import tech
 from timpa.cell import ParameterError
 from timpa.primitives import finger_array, rating_ma
 
@@ -118,3 +119,28 @@ def test_gate_ends_refuses_a_boolean():
     fails("gate_ends", "1 or 2", gate_ends=True)
     fails("gate_ends", "1 or 2", gate_ends=2.0)
 
+
+def metal_squares(cell, layer):
+    """Metal wider than 30 um, found in the steps of the deck's Slt.c (acute limit is mode 3)."""
+    return cell.region(layer).sized(-3_000, 3).sized(-12_000, 3)
+
+
+@pytest.mark.parametrize("device, nf, w, l, current_ma, strips", [
+    ("sg13_hv_pmos", 94, 10, 0.5, 60, 1),
+    ("sg13_hv_pmos", 120, 10, 0.5, 70, 2),
+    ("sg13_hv_pmos", 800, 10, 0.5, 100, 2),
+    ("sg13_hv_nmos", 220, 5, 0.6, 150, 3),
+])
+def test_buses_keep_within_the_slit_rule(device, nf, w, l, current_ma, strips):
+    cell = finger_array("probe", device, nf=nf, w=w, l=l, dummies=1, gate_ends=2, current_ma=current_ma)
+    for layer in tech.METALS:
+        assert metal_squares(cell, layer).is_empty(), layer
+    length = cell.pin("D").box.width()
+    shapes = cell.cell.shapes(cell.layer("Metal2")).each()
+    assert len([shape for shape in shapes if shape.bbox().width() == length]) == 2 * strips
+
+
+def test_rating_held_by_the_bus():
+    most = rating_ma("sg13_hv_pmos", 800, 10, 0.5)
+    assert most == pytest.approx(169.44)
+    fails("current_ma", "Slt.c", device="sg13_hv_pmos", nf=800, w=10, l=0.5, current_ma=most * 1.001)

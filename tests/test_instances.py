@@ -24,6 +24,8 @@ EXPECTED = {
     "phv_rated_guard": [("sg13_hv_pmos", 70, 0.4, 7, "D G S B"), ("sg13_hv_pmos", 10, 0.4, 1, "D S S B")],
     "nlv_rated": [("sg13_lv_nmos", 1.28, 0.135, 2, "D G S B")],
     "plv_long_guard": [("sg13_lv_pmos", 4, 2.0, 4, "D G S B")],
+    "phv_70ma_guard": [("sg13_hv_pmos", 1200, 0.5, 120, "D G S B")],
+    "nhv_150ma": [("sg13_hv_nmos", 1100, 0.6, 220, "D G S B")],
 }
 
 RINGED = [name for name in sorted(EXPECTED) if "_guard" in name or "_ring" in name]

@@ -88,6 +88,7 @@ RULES = {
     "M2.f": (600, "Metal2 space beside a line wider than 10 um over a run of more than 10 um"),
     "M2.e.width": (390, "line width above which M2.e applies"),
     "M2.f.width": (10_000, "line width above which M2.f applies"),
+    "Slt.c": (30_000, "metal width above which a slit is needed, for Metal1 to Metal5"),
     "LU.a": (20_000, "distance from P+Activ in NWell to an NWell tie"),
     "LU.b": (20_000, "distance from N+Activ in PWell to a substrate tie"),
     "LU.d": (6_000, "extension of tie Activ beyond Cont"),

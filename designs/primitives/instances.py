@@ -33,6 +33,12 @@ def instances():
                               current_ma=rating_ma("sg13_lv_nmos", 2, 0.64, 0.135)))
     core = finger_array("plv_long_core", "sg13_lv_pmos", nf=4, w=1.0, l=2.0, dummies=2, gate_ends=2, bulk=False)
     cells.append(guard_ring(core, "n", name="plv_long_guard", width=0.5))
+
+    # buses wider than the slit-free 30 um, in two and three strips
+    core = finger_array("phv_70ma_core", "sg13_hv_pmos", nf=120, w=10, l=0.5, dummies=1, gate_ends=2, bulk=False,
+                        current_ma=70)
+    cells.append(guard_ring(core, "n", name="phv_70ma_guard"))
+    cells.append(finger_array("nhv_150ma", "sg13_hv_nmos", nf=220, w=5, l=0.6, dummies=1, gate_ends=2, current_ma=150))
     return cells
 
 

@@ -13,6 +13,7 @@ COLUMN = VIA + 2 * rule("V1.c")
 POLY_BAR = CONT + 2 * rule("Cnt.d")
 # narrower fingers would need a dog-bone diffusion, which is not drawn
 CONTACTED = CONT + 2 * rule("Cnt.c")
+SLIT_FREE = rule("Slt.c")
 
 
 def device_of(device):
@@ -78,11 +79,74 @@ class Stripes:
         }
 
 
+class Bus:
+    """A Metal2 bus for current_ma in equal strips no wider than Slt.c allows without slits.
+
+    The strips are joined by every stripe of their net and by a bar at each end.
+    The pin is the middle strip (the outer one of two), so a bar carries the
+    current of the strips on one side of it. A bar ends on the edge of a stripe,
+    which adds up to period to its width.
+    """
+
+    # more strips would put more of the current through the bars
+    MOST_STRIPS = 3
+
+    def __init__(self, current_ma, period):
+        total = width_for(current_ma, "Metal2", rule("M2.a"))
+        for count in range(-(-total // SLIT_FREE), self.MOST_STRIPS + 1):
+            bar = width_for(current_ma * beyond(count) / count, "Metal2", rule("M2.a"))
+            if count == 1 or bar <= SLIT_FREE - period:
+                break
+        else:
+            raise ParameterError("current_ma", f"{current_ma} mA is over the {bus_most_ma(period):g} mA that a Metal2 bus "
+                                               f"carries in strips of at most {SLIT_FREE / 1000:g} um (Slt.c)")
+        self.count = count
+        self.strip = grid_up(-(-total // count))
+        self.bar = bar if count > 1 else 0
+        self.space = metal_space("Metal2", self.strip)
+
+    def reach(self, inner, direction):
+        """The inner edge of the outermost strip, which every stripe of the net reaches."""
+        return inner + direction * (self.count - 1) * (self.strip + self.space)
+
+    def draw(self, cell, inner, direction, right, stripes):
+        """Draw the strips from the inner edge outward (direction 1 up, -1 down) and return the pin strip.
+
+        stripes holds the left and right edges of the net's stripes, in order.
+        """
+        boxes = []
+        for index in range(self.count):
+            near = inner + direction * index * (self.strip + self.space)
+            far = near + direction * self.strip
+            boxes.append(cell.box("Metal2", 0, min(near, far), right, max(near, far)))
+        if self.count > 1:
+            first = next((edges for edges in stripes if edges[1] - stripes[0][0] >= self.bar), None)
+            last = next((edges for edges in reversed(stripes) if stripes[-1][1] - edges[0] >= self.bar), None)
+            if first is None or last is None or first[1] >= last[0]:
+                raise ParameterError("current_ma", "the end bars of the bus would meet; the array is too short for its rating")
+            low, high = min(box.bottom for box in boxes), max(box.top for box in boxes)
+            cell.box("Metal2", stripes[0][0], low, first[1], high)
+            cell.box("Metal2", last[0], low, stripes[-1][1], high)
+        return boxes[self.count // 2]
+
+
+def beyond(count):
+    """Strips on the far side of the pin strip from one of its bars."""
+    return max(count // 2, count - 1 - count // 2)
+
+
+def bus_most_ma(period):
+    """The most current that a Metal2 bus in slit-free strips carries."""
+    strip = tech.LINE_CURRENT["Metal2"] * SLIT_FREE / 1000
+    bar = tech.LINE_CURRENT["Metal2"] * max(0, SLIT_FREE - period) / 1000
+    return max([strip] + [min(count * strip, bar * count / beyond(count)) for count in range(2, Bus.MOST_STRIPS + 1)])
+
+
 def rating_ma(device, nf, w, l):
     """The most current that a finger array of these sizes can be rated for."""
     device_of(device)
     stripes = Stripes(length("w", w), length("l", l))
-    return min(stripes.limits_ma().values()) * nf / min(2, nf)
+    return min(min(stripes.limits_ma().values()) * nf / min(2, nf), bus_most_ma(2 * stripes.pitch))
 
 
 def finger_array(name, device, nf, w, l, dummies=0, gate_ends=1, bulk=True, current_ma=0.0):
@@ -141,7 +205,7 @@ def finger_array(name, device, nf, w, l, dummies=0, gate_ends=1, bulk=True, curr
     metal1_low, metal1_high = stripes.metal1_low, stripes.metal1_high
     metal2_width = max(rule("M2.a"), width_for(column_ma, "Metal2", rule("M2.a")))
     metal2_width += metal2_width % (2 * tech.GRID)
-    bus_width = width_for(current_ma, "Metal2", rule("M2.a"))
+    bus = Bus(current_ma, 2 * pitch)
 
     cell = Cell(name, ["D", "G", "S", "B"])
     cell.box("Activ", 0, 0, active_right, width)
@@ -191,8 +255,10 @@ def finger_array(name, device, nf, w, l, dummies=0, gate_ends=1, bulk=True, curr
 
     # source and drain stripes
     via_low, via_high = vias_y[0], vias_y[-1] + VIA
-    source_bus_top = via_low - rule("M2.c1") - metal_space("Metal2", bus_width)
-    drain_bus_bottom = via_high + rule("M2.c1") + metal_space("Metal2", bus_width)
+    source_bus_top = via_low - rule("M2.c1") - bus.space
+    drain_bus_bottom = via_high + rule("M2.c1") + bus.space
+    half = metal2_width // 2
+    edges = {"S": [], "D": []}
     for index in range(columns):
         x = column_centre(index)
         for y in contacts_y:
@@ -200,13 +266,13 @@ def finger_array(name, device, nf, w, l, dummies=0, gate_ends=1, bulk=True, curr
         cell.box("Metal1", x - COLUMN // 2, metal1_low, x + COLUMN // 2, metal1_high)
         for y in vias_y:
             cell.box("Via1", x - VIA // 2, y, x + VIA // 2, y + VIA)
-        half = metal2_width // 2
+        edges[role(index)].append((x - half, x + half))
         if role(index) == "S":
-            cell.box("Metal2", x - half, source_bus_top, x + half, via_high + rule("M2.c1"))
+            cell.box("Metal2", x - half, bus.reach(source_bus_top, -1), x + half, via_high + rule("M2.c1"))
         else:
-            cell.box("Metal2", x - half, via_low - rule("M2.c1"), x + half, drain_bus_bottom)
-    source_bus = cell.box("Metal2", 0, source_bus_top - bus_width, active_right, source_bus_top)
-    drain_bus = cell.box("Metal2", 0, drain_bus_bottom, active_right, drain_bus_bottom + bus_width)
+            cell.box("Metal2", x - half, via_low - rule("M2.c1"), x + half, bus.reach(drain_bus_bottom, 1))
+    source_bus = bus.draw(cell, source_bus_top, -1, active_right, edges["S"])
+    drain_bus = bus.draw(cell, drain_bus_bottom, 1, active_right, edges["D"])
 
     # implants, bulk tap and wells
     metal1_bottom = min([metal1_low] + [bar.bottom for bar in gate_bars])

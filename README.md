@@ -36,7 +36,9 @@ A pin file has one line per port, in port order: name, role (`signal`, `supply` 
 
 A finger array alternates source and drain stripes from a source at the left. The gates are strapped in poly and Metal1 at the top (`G`), and also at the bottom when `gate_ends` is 2. Every source and drain stripe is contacted along its length and carried up to Metal2 by a column of vias. The drain stripes meet in a Metal2 bus above the device (`D`) and the source stripes in one below it (`S`). Dummy fingers are tied to the source through a poly strap of their own. When the finger count is odd, the first dummy at the right end lies between the last drain and a source stripe, so the netlist carries it as an off device. With `bulk`, a tap row below the device carries `B` in Metal1. Without it, `B` is the substrate or the NWell, and the cell can only be placed inside a guard ring or a parent that ties it.
 
-The stripes are sized for `current_ma` between D and S from the current ratings of the SG13G2 Process Specification Rev. 1.2, Section 2.15 (at 105 C): 0.3 mA per contact, 0.4 mA per via, 1 mA/um of Metal1 and 2 mA/um of Metal2. `rating_ma(device, nf, w, l)` gives the largest rating that the drawn stripes carry. A larger `current_ma` is refused with the part that limits it.
+The stripes and buses are sized for `current_ma` between D and S from the current ratings of the SG13G2 Process Specification Rev. 1.2, Section 2.15 (at 105 C): 0.3 mA per contact, 0.4 mA per via, 1 mA/um of Metal1 and 2 mA/um of Metal2. `rating_ma(device, nf, w, l)` gives the largest rating that the drawn stripes and buses carry. A larger `current_ma` is refused with the part that limits it.
+
+Metal wider than 30 um needs slits (rule Slt.c), so a bus above 60 mA is drawn as two or three equal strips instead. Every stripe of the bus's net crosses all of its strips, and a bar at each end of the bus joins them. The pin is the middle strip, or the outer one of two. Each bar carries the current of the strips on one side of the pin strip, so the pin can be fed from either end. A bar ends on a stripe and is at most 30 um wide, which limits a bus to about 170 mA. For an HV PMOS at L = 0.5 um, whose stripes of one net are 1.76 um apart, `rating_ma` gives 169.44 mA.
 
 The guard ring places its child at the origin and draws a closed ring of tap diffusion at the least legal distance from it, contacted at the minimum pitch on all four sides. An `n` ring also draws the NWell over the child, and a ring around a thick-oxide child lies inside ThickGateOx. The ring carries `net`. When the child has a bulk port on the body that the ring ties (the substrate for `p`, the NWell for `n`), `net` must be that port's name, and the ring takes the port over. Otherwise `net` is a new port. A `net` that names a signal port, or a bulk port on the other body, is refused.
 
@@ -58,8 +60,10 @@ The power array, common-centroid pair, cascode mirror, rppd and cap_cmim unit ar
 | `phv_rated_guard` | HV PMOS | 7 x 10 / 0.4 | 1 | 1 | n ring 0.5 um wide | 3.78 mA, its full rating |
 | `nlv_rated` | LV NMOS | 2 x 0.64 / 0.135 | 0 | 2 | tap row | 0.21 mA, its full rating |
 | `plv_long_guard` | LV PMOS | 4 x 1 / 2.0 | 2 | 2 | n ring 0.5 um wide | 0 |
+| `phv_70ma_guard` | HV PMOS | 120 x 10 / 0.5 | 1 | 2 | n ring | 70 mA, two bus strips |
+| `nhv_150ma` | HV NMOS | 220 x 5 / 0.6 | 1 | 2 | tap row | 150 mA, three bus strips |
 
-The last four cover odd finger counts, whose first right-hand dummy is an off device in the netlist, long gates, rings wider than 0.3 um (which keep the wide-line Metal1 space M1.e) and arrays at their full rating. The power-stage instances use the gate lengths at which the SG13G2 Process Specification (Rev. 1.2, Sections 2.4 and 2.5) rates the thick-oxide gate for 3.3 V, and carry 0.125 mA per finger, the share of one finger in a 100 mA array of 800.
+The next four cover odd finger counts, whose first right-hand dummy is an off device in the netlist, long gates, rings wider than 0.3 um (which keep the wide-line Metal1 space M1.e) and arrays at their full rating. The last two carry buses that are split into strips. The power-stage instances use the gate lengths at which the SG13G2 Process Specification (Rev. 1.2, Sections 2.4 and 2.5) rates the thick-oxide gate for 3.3 V, and carry 0.125 mA per finger, the share of one finger in a 100 mA array of 800.
 
 ## Documents
 
