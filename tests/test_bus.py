@@ -15,4 +15,3 @@ def test_bus_strips_by_hand():
     Bus(169.44, period)
     with pytest.raises(ParameterError, match="Slt.c"):
         Bus(169.45, period)
-

@@ -125,19 +125,27 @@ def metal_squares(cell, layer):
     return cell.region(layer).sized(-3_000, 3).sized(-12_000, 3)
 
 
-@pytest.mark.parametrize("device, nf, w, l, current_ma, strips", [
-    ("sg13_hv_pmos", 94, 10, 0.5, 60, 1),
-    ("sg13_hv_pmos", 120, 10, 0.5, 70, 2),
-    ("sg13_hv_pmos", 800, 10, 0.5, 100, 2),
-    ("sg13_hv_nmos", 220, 5, 0.6, 150, 3),
+# the bars carry the current of the strips on one side of the pin strip, at 2 mA/um
+@pytest.mark.parametrize("device, nf, w, l, current_ma, strips, bar_um", [
+    ("sg13_hv_pmos", 94, 10, 0.5, 60, 1, 0),
+    ("sg13_hv_pmos", 120, 10, 0.5, 70, 2, 17.5),
+    ("sg13_hv_pmos", 800, 10, 0.5, 100, 2, 25),
+    ("sg13_hv_nmos", 220, 5, 0.6, 150, 3, 25),
 ])
-def test_buses_keep_within_the_slit_rule(device, nf, w, l, current_ma, strips):
+def test_buses_keep_within_the_slit_rule(device, nf, w, l, current_ma, strips, bar_um):
     cell = finger_array("probe", device, nf=nf, w=w, l=l, dummies=1, gate_ends=2, current_ma=current_ma)
     for layer in tech.METALS:
         assert metal_squares(cell, layer).is_empty(), layer
     length = cell.pin("D").box.width()
-    shapes = cell.cell.shapes(cell.layer("Metal2")).each()
-    assert len([shape for shape in shapes if shape.bbox().width() == length]) == 2 * strips
+    shapes = [shape.bbox() for shape in cell.cell.shapes(cell.layer("Metal2")).each()]
+    bars = []
+    for above in (False, True):
+        bus = [box for box in shapes if box.width() == length and (box.bottom > 0) == above]
+        assert len(bus) == strips
+        low, high = min(box.bottom for box in bus), max(box.top for box in bus)
+        bars += [box.width() for box in shapes if (box.bottom, box.top) == (low, high) and box.width() < length]
+    assert len(bars) == (4 if strips > 1 else 0)
+    assert all(bar_um * 1000 <= width <= 30_000 for width in bars), bars
 
 
 def test_rating_held_by_the_bus():

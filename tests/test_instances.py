@@ -158,3 +158,13 @@ def test_guard_ring_is_closed_and_contacted_on_every_side(written, name):
         ends = (band.left, band.right) if axis == 0 else (band.bottom, band.top)
         gaps = [b - a for a, b in zip([ends[0]] + centres, centres + [ends[1]])]
         assert centres and max(gaps) <= 2000, f"{name} {side}: gaps {gaps}"
+
+
+@pytest.mark.parametrize("name", sorted(EXPECTED))
+def test_metal_needs_no_slits(written, name):
+    # the steps of the deck's Slt.c: what is left is metal wider than 30 um
+    folder, _ = written
+    layout, top = read_top(folder, name)
+    for layer in tech.METALS:
+        metal = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[layer])))
+        assert metal.sized(-3_000, 3).sized(-12_000, 3).is_empty(), layer
