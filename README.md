@@ -38,7 +38,7 @@ A finger array alternates source and drain stripes from a source at the left. Th
 
 The stripes and buses are sized for `current_ma` between D and S from the current ratings of the SG13G2 Process Specification Rev. 1.2, Section 2.15 (at 105 C): 0.3 mA per contact, 0.4 mA per via, 1 mA/um of Metal1 and 2 mA/um of Metal2. `rating_ma(device, nf, w, l)` gives the largest rating that the drawn stripes and buses carry. A larger `current_ma` is refused with the part that limits it.
 
-Metal wider than 30 um needs slits (rule Slt.c), so a bus above 60 mA is drawn as two or three equal strips instead. Every stripe of the bus's net crosses all of its strips, and a bar at each end of the bus joins them. The pin is the middle strip, or the outer one of two. Each bar carries the current of the strips on one side of the pin strip, so the pin can be fed from either end. A bar ends on a stripe and is at most 30 um wide, which limits a bus to about 170 mA. For an HV PMOS at L = 0.5 um, whose stripes of one net are 1.76 um apart, `rating_ma` gives 169.44 mA.
+Metal wider than 30 um needs slits (rule Slt.c), so a bus above 60 mA is drawn as two or three equal strips instead. Every stripe of the bus's net crosses all of its strips, and a bar at each end of the bus joins them. The pin is the middle strip, or the outer one of two. Each bar carries the current of the strips on one side of the pin strip, so the pin can be fed from either end. A strip alone carries only its share, so a parent that feeds the full rating into the middle of the bus must reach every strip, for example with vias from above. A bar ends on a stripe and is at most 30 um wide, which limits a bus to about 170 mA. For an HV PMOS at L = 0.5 um, whose stripes of one net are 1.76 um apart, `rating_ma` gives 169.44 mA.
 
 The guard ring places its child at the origin and draws a closed ring of tap diffusion at the least legal distance from it, contacted at the minimum pitch on all four sides. An `n` ring also draws the NWell over the child, and a ring around a thick-oxide child lies inside ThickGateOx. The ring carries `net`. When the child has a bulk port on the body that the ring ties (the substrate for `p`, the NWell for `n`), `net` must be that port's name, and the ring takes the port over. Otherwise `net` is a new port. A `net` that names a signal port, or a bulk port on the other body, is refused.
 
