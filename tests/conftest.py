@@ -21,3 +21,8 @@ def written(tmp_path_factory):
     for cell in cells:
         cell.write(folder)
     return folder, cells
+
+
+def wider_than_slit_free(metal):
+    """Metal wider than 30 um, found in the steps of the deck's Slt.c (acute limit is mode 3)."""
+    return metal.sized(-3_000, 3).sized(-12_000, 3)

@@ -1,5 +1,6 @@
 import pytest
 
+from conftest import wider_than_slit_free
 from timpa import tech
 from timpa.cell import ParameterError
 from timpa.primitives import finger_array, rating_ma
@@ -120,11 +121,6 @@ def test_gate_ends_refuses_a_boolean():
     fails("gate_ends", "1 or 2", gate_ends=2.0)
 
 
-def metal_squares(cell, layer):
-    """Metal wider than 30 um, found in the steps of the deck's Slt.c (acute limit is mode 3)."""
-    return cell.region(layer).sized(-3_000, 3).sized(-12_000, 3)
-
-
 # the bars carry the current of the strips on one side of the pin strip, at 2 mA/um
 @pytest.mark.parametrize("device, nf, w, l, current_ma, strips, bar_um", [
     ("sg13_hv_pmos", 94, 10, 0.5, 60, 1, 0),
@@ -135,7 +131,7 @@ def metal_squares(cell, layer):
 def test_buses_keep_within_the_slit_rule(device, nf, w, l, current_ma, strips, bar_um):
     cell = finger_array("probe", device, nf=nf, w=w, l=l, dummies=1, gate_ends=2, current_ma=current_ma)
     for layer in tech.METALS:
-        assert metal_squares(cell, layer).is_empty(), layer
+        assert wider_than_slit_free(cell.region(layer)).is_empty(), layer
     length = cell.pin("D").box.width()
     shapes = [shape.bbox() for shape in cell.cell.shapes(cell.layer("Metal2")).each()]
     bars = []

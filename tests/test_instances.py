@@ -3,7 +3,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, wider_than_slit_free
 from timpa import tech
 
 MODELS = set(tech.DEVICES)
@@ -162,9 +162,8 @@ def test_guard_ring_is_closed_and_contacted_on_every_side(written, name):
 
 @pytest.mark.parametrize("name", sorted(EXPECTED))
 def test_metal_needs_no_slits(written, name):
-    # the steps of the deck's Slt.c: what is left is metal wider than 30 um
     folder, _ = written
     layout, top = read_top(folder, name)
     for layer in tech.METALS:
         metal = db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[layer])))
-        assert metal.sized(-3_000, 3).sized(-12_000, 3).is_empty(), layer
+        assert wider_than_slit_free(metal).is_empty(), layer
