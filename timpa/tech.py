@@ -20,14 +20,32 @@ LAYERS = {
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Via3": (49, 0),
+    "Via4": (66, 0),
+    "TopVia1": (125, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
     "prBoundary": (189, 0),
 }
 
-METALS = ("Metal1", "Metal2")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+# the cut above each metal
+VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 
 RULES = {
     "Act.a": (150, "Activ width"),
@@ -88,11 +106,28 @@ RULES = {
     "M2.f": (600, "Metal2 space beside a line wider than 10 um over a run of more than 10 um"),
     "M2.e.width": (390, "line width above which M2.e applies"),
     "M2.f.width": (10_000, "line width above which M2.f applies"),
+    "TV1.a": (420, "TopVia1 width, exact"),
+    "TV1.b": (420, "TopVia1 space"),
+    "TV1.c": (100, "Metal5 enclosure of TopVia1"),
+    "TV1.d": (420, "TopMetal1 enclosure of TopVia1"),
+    "TM1.a": (1_640, "TopMetal1 width"),
+    "TM1.b": (1_640, "TopMetal1 space or notch"),
     "Slt.c": (30_000, "metal width above which a slit is needed, for Metal1 to Metal5"),
     "LU.a": (20_000, "distance from P+Activ in NWell to an NWell tie"),
     "LU.b": (20_000, "distance from N+Activ in PWell to a substrate tie"),
     "LU.d": (6_000, "extension of tie Activ beyond Cont"),
 }
+
+# Metal3 to Metal5 and Via2 to Via4 follow the Metal(n) and Via(n) rules, which equal those of Metal2 and Via1
+for _metal in (3, 4, 5):
+    for _suffix in ("a", "b", "c", "c1", "d", "e", "f", "e.width", "f.width"):
+        _value, _text = RULES[f"M2.{_suffix}"]
+        RULES[f"M{_metal}.{_suffix}"] = (_value, _text.replace("Metal2", f"Metal{_metal}").replace("Via1", f"Via{_metal - 1}"))
+    for _suffix in ("a", "b"):
+        _value, _text = RULES[f"V1.{_suffix}"]
+        RULES[f"V{_metal - 1}.{_suffix}"] = (_value, _text.replace("Via1", f"Via{_metal - 1}"))
+    RULES[f"V{_metal - 1}.c"] = (5, f"Metal{_metal - 1} enclosure of Via{_metal - 1}")
+    RULES[f"V{_metal - 1}.c1"] = (50, f"Metal{_metal - 1} end cap enclosure of Via{_metal - 1}")
 
 
 def rule(name):
@@ -101,8 +136,13 @@ def rule(name):
 
 
 # mA per um of line width, and mA per cut
-LINE_CURRENT = {"Metal1": 1.0, "Metal2": 2.0}
-CUT_CURRENT = {"Cont": 0.3, "Via1": 0.4}
+LINE_CURRENT = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "TopMetal1": 15.0}
+CUT_CURRENT = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+
+# ohm per square and ohm per cut at the high-resistance corner of the kit's
+# Magic extraction rules, which is what the ss corner extracts with
+SHEET_OHM = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103, "TopMetal1": 0.021}
+CUT_OHM = {"Cont": 22.0, "Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0, "TopVia1": 4.0}
 
 
 def on_grid(value):

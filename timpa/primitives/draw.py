@@ -15,14 +15,28 @@ def spread(low, high, size, pitch):
     return [low + offset + index * step for index in range(count)]
 
 
-def contact_row(cell, left, bottom, right, top, horizontal=True):
-    """Cont cuts along the middle of a box, at the minimum pitch. Returns their boxes."""
+def spread_within(low, high, size, most, least):
+    """Starts of cuts between low and high, centred, no more than most and no less than least apart."""
+    span = high - low - size
+    if span < 0:
+        return []
+    count = max(2, math.ceil(span / most) + 1)
+    if span // (count - 1) - tech.GRID < least:
+        return spread(low, high, size, least)
+    # each start on the grid by itself, so rounding does not add up along a long row
+    return [low + grid_down(index * span // (count - 1)) for index in range(count)]
+
+
+def contact_row(cell, left, bottom, right, top, horizontal=True, most=None):
+    """Cont cuts along the middle of a box, at the minimum pitch, or at most `most` apart. Returns their boxes."""
     size, pitch = rule("Cnt.a"), rule("Cnt.a") + rule("Cnt.b")
+    along = (left, right) if horizontal else (bottom, top)
+    starts = spread_within(*along, size, most, pitch) if most else spread(*along, size, pitch)
     if horizontal:
         y = bottom + grid_down((top - bottom - size) // 2)
-        return [cell.box("Cont", x, y, x + size, y + size) for x in spread(left, right, size, pitch)]
+        return [cell.box("Cont", x, y, x + size, y + size) for x in starts]
     x = left + grid_down((right - left - size) // 2)
-    return [cell.box("Cont", x, y, x + size, y + size) for y in spread(bottom, top, size, pitch)]
+    return [cell.box("Cont", x, y, x + size, y + size) for y in starts]
 
 
 def width_for(current_ma, layer, least):
@@ -32,7 +46,7 @@ def width_for(current_ma, layer, least):
 
 def metal_space(layer, width):
     """Space beside a line of this width, by the wide-line rules."""
-    prefix = {"Metal1": "M1", "Metal2": "M2"}[layer]
+    prefix = "M" + layer[-1]
     if width > rule(f"{prefix}.f.width"):
         return rule(f"{prefix}.f")
     if width > rule(f"{prefix}.e.width"):

@@ -44,6 +44,28 @@ def count(parameter, value, least):
     return value
 
 
+def finger_sizes(device, w, l):
+    """The device, finger width and gate length in nm, within the device's limits."""
+    kind = device_of(device)
+    width = length("w", w)
+    gate = length("l", l)
+    if width < kind.w_min:
+        raise ParameterError("w", f"{w} um is under the {device} minimum of {kind.w_min / 1000:g} um")
+    if width < CONTACTED:
+        raise ParameterError("w", f"{w} um is under the {CONTACTED / 1000:g} um of a contacted stripe (Cnt.a, Cnt.c)")
+    if width > kind.w_max:
+        raise ParameterError("w", f"{w} um is over the finger maximum of {kind.w_max / 1000:g} um")
+    if gate < kind.l_min:
+        raise ParameterError("l", f"{l} um is under the {device} minimum of {kind.l_min / 1000:g} um ({kind.l_rule})")
+    return kind, width, gate
+
+
+def current(current_ma, least_text="0 mA or more"):
+    if not isinstance(current_ma, (int, float)) or isinstance(current_ma, bool) or not current_ma >= 0 or math.isinf(current_ma):
+        raise ParameterError("current_ma", f"{current_ma!r} is not a current of {least_text}")
+    return current_ma
+
+
 class Stripes:
     """Contacts, vias and metal of one source or drain stripe, and what they carry."""
 
@@ -56,6 +78,14 @@ class Stripes:
         self.metal1_low = min(low, rule("Cnt.c") - rule("M1.c1"))
         self.metal1_high = max(low + grid_up(height), width - rule("Cnt.c") + rule("M1.c1"))
         self.vias_y = spread(self.metal1_low + rule("V1.c1"), self.metal1_high - rule("V1.c1"), VIA, VIA + rule("V1.b"))
+
+    def draw(self, cell, x):
+        """Contacts, Metal1 and Via1 of the stripe centred on x."""
+        for y in self.contacts_y:
+            cell.box("Cont", x - CONT // 2, y, x + CONT // 2, y + CONT)
+        cell.box("Metal1", x - COLUMN // 2, self.metal1_low, x + COLUMN // 2, self.metal1_high)
+        for y in self.vias_y:
+            cell.box("Via1", x - VIA // 2, y, x + VIA // 2, y + VIA)
 
     def metal2_most(self):
         """Widest Metal2 stripe on the finger pitch, in nm."""
@@ -149,6 +179,41 @@ def rating_ma(device, nf, w, l):
     return min(min(stripes.limits_ma().values()) * nf / min(2, nf), bus_most_ma(2 * stripes.pitch))
 
 
+def tie_dummies(cell, ends, gate_left, gate, strap, metal1_low):
+    """Dummy gates tied through a poly strap of their own to the outermost source stripe at each end.
+
+    ends holds the dummy gate indices at the left and at the right end, each with
+    the centre of the outermost stripe there. strap is the strap's bottom and top.
+    """
+    strap_low, strap_high = strap
+    for side, (indices, outer) in enumerate(ends):
+        low_x, high_x = gate_left(indices[0]), gate_left(indices[-1]) + gate
+        if high_x - low_x < POLY_BAR:
+            low_x, high_x = (high_x - POLY_BAR, high_x) if side == 0 else (low_x, low_x + POLY_BAR)
+        for index in indices:
+            cell.box("GatPoly", gate_left(index), -rule("Gat.c"), gate_left(index) + gate, strap_high)
+        cell.box("GatPoly", low_x, strap_low, high_x, strap_high)
+        cuts = contact_row(cell, low_x + rule("Cnt.d"), strap_low, high_x - rule("Cnt.d"), strap_high)
+        left = min(cuts[0].left - rule("M1.c1"), outer - COLUMN // 2)
+        right = max(cuts[-1].right + rule("M1.c1"), outer + COLUMN // 2)
+        height = max(CONT, grid_up(math.ceil(rule("M1.d") / (right - left))))
+        top = cuts[0].bottom + height
+        cell.box("Metal1", left, cuts[0].bottom, right, top)
+        cell.box("Metal1", outer - COLUMN // 2, metal1_low, outer + COLUMN // 2, top)
+
+
+def well_and_oxide(cell, kind, outline):
+    """NWell around the outline of a PMOS and its ties, and ThickGateOx over a thick-oxide device."""
+    if kind.polarity == "p":
+        well = max(rule("NW.c1"), rule("NW.e1")) if kind.thick else max(rule("NW.c"), rule("NW.e"))
+        cell.box("NWell", outline.left - well, outline.bottom - well, outline.right + well, outline.top + well)
+    if kind.thick:
+        cover = (outline + cell.region("GatPoly").bbox()).enlarged(rule("TGO.c"), rule("TGO.c"))
+        if kind.polarity == "p":
+            cover = cover + cell.region("NWell").bbox()
+        cell.box("ThickGateOx", cover.left, cover.bottom, cover.right, cover.top)
+
+
 def finger_array(name, device, nf, w, l, dummies=0, gate_ends=1, bulk=True, current_ma=0.0):
     """A row of nf gate fingers of width w and length l (um) on one diffusion.
 
@@ -158,25 +223,14 @@ def finger_array(name, device, nf, w, l, dummies=0, gate_ends=1, bulk=True, curr
     without it, B is the substrate or the NWell and a guard ring or a parent ties it.
     Contacts, vias and metal are sized for current_ma between D and S.
     """
-    kind = device_of(device)
+    kind, width, gate = finger_sizes(device, w, l)
     nf = count("nf", nf, 1)
     dummies = count("dummies", dummies, 0)
-    width = length("w", w)
-    gate = length("l", l)
-    if width < kind.w_min:
-        raise ParameterError("w", f"{w} um is under the {device} minimum of {kind.w_min / 1000:g} um")
-    if width < CONTACTED:
-        raise ParameterError("w", f"{w} um is under the {CONTACTED / 1000:g} um of a contacted stripe (Cnt.a, Cnt.c)")
-    if width > kind.w_max:
-        raise ParameterError("w", f"{w} um is over the finger maximum of {kind.w_max / 1000:g} um")
-    if gate < kind.l_min:
-        raise ParameterError("l", f"{l} um is under the {device} minimum of {kind.l_min / 1000:g} um ({kind.l_rule})")
     if isinstance(gate_ends, bool) or not isinstance(gate_ends, int) or gate_ends not in (1, 2):
         raise ParameterError("gate_ends", f"{gate_ends!r} is not 1 or 2")
     if not isinstance(bulk, bool):
         raise ParameterError("bulk", f"{bulk!r} is not True or False")
-    if not isinstance(current_ma, (int, float)) or isinstance(current_ma, bool) or not current_ma >= 0:
-        raise ParameterError("current_ma", f"{current_ma!r} is not a current of 0 mA or more")
+    current(current_ma)
 
     stripes = Stripes(width, gate)
     pitch = stripes.pitch
@@ -236,22 +290,8 @@ def finger_array(name, device, nf, w, l, dummies=0, gate_ends=1, bulk=True, curr
 
     # dummies, tied to the outermost source stripe at each end
     if dummies:
-        for side in (0, 1):
-            indices = range(0, dummies) if side == 0 else range(dummies + nf, gates)
-            low_x, high_x = gate_left(indices[0]), gate_left(indices[-1]) + gate
-            if high_x - low_x < POLY_BAR:
-                low_x, high_x = (high_x - POLY_BAR, high_x) if side == 0 else (low_x, low_x + POLY_BAR)
-            for index in indices:
-                cell.box("GatPoly", gate_left(index), -rule("Gat.c"), gate_left(index) + gate, strap_high)
-            cell.box("GatPoly", low_x, strap_low, high_x, strap_high)
-            cuts = contact_row(cell, low_x + rule("Cnt.d"), strap_low, high_x - rule("Cnt.d"), strap_high)
-            outer = column_centre(0 if side == 0 else columns - 1)
-            left = min(cuts[0].left - rule("M1.c1"), outer - COLUMN // 2)
-            right = max(cuts[-1].right + rule("M1.c1"), outer + COLUMN // 2)
-            height = max(CONT, grid_up(math.ceil(rule("M1.d") / (right - left))))
-            top = cuts[0].bottom + height
-            cell.box("Metal1", left, cuts[0].bottom, right, top)
-            cell.box("Metal1", outer - COLUMN // 2, metal1_low, outer + COLUMN // 2, top)
+        ends = [(range(0, dummies), column_centre(0)), (range(dummies + nf, gates), column_centre(columns - 1))]
+        tie_dummies(cell, ends, gate_left, gate, (strap_low, strap_high), metal1_low)
 
     # source and drain stripes
     via_low, via_high = vias_y[0], vias_y[-1] + VIA
@@ -261,11 +301,7 @@ def finger_array(name, device, nf, w, l, dummies=0, gate_ends=1, bulk=True, curr
     edges = {"S": [], "D": []}
     for index in range(columns):
         x = column_centre(index)
-        for y in contacts_y:
-            cell.box("Cont", x - CONT // 2, y, x + CONT // 2, y + CONT)
-        cell.box("Metal1", x - COLUMN // 2, metal1_low, x + COLUMN // 2, metal1_high)
-        for y in vias_y:
-            cell.box("Via1", x - VIA // 2, y, x + VIA // 2, y + VIA)
+        stripes.draw(cell, x)
         edges[role(index)].append((x - half, x + half))
         if role(index) == "S":
             cell.box("Metal2", x - half, bus.reach(source_bus_top, -1), x + half, via_high + rule("M2.c1"))
@@ -296,15 +332,7 @@ def finger_array(name, device, nf, w, l, dummies=0, gate_ends=1, bulk=True, curr
         cell.add_pin("B", "bulk", "Metal1", tap_metal)
     else:
         cell.add_pin("B", "bulk", "NWell" if kind.polarity == "p" else "substrate", outline)
-    if kind.polarity == "p":
-        well = rule("NW.c1") if kind.thick else rule("NW.c")
-        well = max(well, rule("NW.e1") if kind.thick else rule("NW.e"))
-        cell.box("NWell", outline.left - well, outline.bottom - well, outline.right + well, outline.top + well)
-    if kind.thick:
-        cover = (outline + cell.region("GatPoly").bbox()).enlarged(rule("TGO.c"), rule("TGO.c"))
-        if kind.polarity == "p":
-            cover = cover + cell.region("NWell").bbox()
-        cell.box("ThickGateOx", cover.left, cover.bottom, cover.right, cover.top)
+    well_and_oxide(cell, kind, outline)
 
     cell.add_pin("D", "signal", "Metal2", drain_bus)
     cell.add_pin("G", "signal", "Metal1", gate_bars[0])

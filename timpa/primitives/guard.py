@@ -8,11 +8,19 @@ from timpa.tech import rule
 TAPS = ("p", "n")
 RING_LEAST = rule("Cnt.a") + 2 * rule("Cnt.c")
 RING_MOST = rule("Cnt.a") + 2 * rule("LU.d")
+# Magic makes a node of every ring contact, so a minimum-pitch ring around a
+# millimetre row slows resistance extraction by tens of minutes
+RING_PITCH = 1_500
 
 
-def clearances(tap, thick, band):
-    """Space from each child layer to the ring's diffusion, in nm."""
-    found = {"GatPoly": rule("Gat.d"), "Metal1": metal_space("Metal1", band)}
+def widest(region):
+    """Width of the widest line in a region of boxes."""
+    return max((min(polygon.bbox().width(), polygon.bbox().height()) for polygon in region.merged().each()), default=0)
+
+
+def clearances(tap, thick, band, child_metal=0):
+    """Space from each child layer to the ring's diffusion, in nm. child_metal is the child's widest Metal1 line."""
+    found = {"GatPoly": rule("Gat.d"), "Metal1": metal_space("Metal1", max(band, child_metal))}
     if tap == "p":
         found["Activ"] = (rule("pSD.j1") if thick else rule("pSD.j")) + rule("pSD.c1")
         found["NWell"] = rule("NW.f1") if thick else rule("NW.f")
@@ -25,7 +33,7 @@ def clearances(tap, thick, band):
 def guard_ring(child, tap, net="B", name=None, width=0.3, space=0.0):
     """The child inside a closed tap ring: p+ in substrate (tap "p") or n+ in NWell (tap "n").
 
-    The ring is contacted at the minimum pitch along all four sides and carries
+    The ring is contacted at most 1.5 um apart along all four sides and carries
     the port net. A child bulk port on the body that the ring ties must have that
     name, and the ring takes it over. Its inner edge keeps the least legal
     distance to the child, plus space (um).
@@ -63,7 +71,7 @@ def guard_ring(child, tap, net="B", name=None, width=0.3, space=0.0):
     thick = not cell.region("ThickGateOx").is_empty()
 
     inner = db.Box()
-    for layer, clearance in clearances(tap, thick, band).items():
+    for layer, clearance in clearances(tap, thick, band, widest(child.region("Metal1"))).items():
         shapes = cell.region(layer)
         if not shapes.is_empty():
             inner = inner + shapes.bbox().enlarged(clearance + extra, clearance + extra)
@@ -82,10 +90,11 @@ def guard_ring(child, tap, net="B", name=None, width=0.3, space=0.0):
         if tap == "p":
             grown = side.enlarged(rule("pSD.c1"), rule("pSD.c1"))
             cell.box("pSD", grown.left, grown.bottom, grown.right, grown.top)
-    rows = [contact_row(cell, side.left + rule("Cnt.c"), side.bottom, side.right - rule("Cnt.c"), side.top) for side in sides[:2]]
+    rows = [contact_row(cell, side.left + rule("Cnt.c"), side.bottom, side.right - rule("Cnt.c"), side.top, most=RING_PITCH)
+            for side in sides[:2]]
     low, high = rows[0][0].top + rule("Cnt.b"), rows[1][0].bottom - rule("Cnt.b")
     for side in sides[2:]:
-        contact_row(cell, side.left, low, side.right, high, horizontal=False)
+        contact_row(cell, side.left, low, side.right, high, horizontal=False, most=RING_PITCH)
 
     if tap == "n":
         well = rule("NW.e1") if thick else rule("NW.e")
@@ -100,4 +109,5 @@ def guard_ring(child, tap, net="B", name=None, width=0.3, space=0.0):
             cell.add_pin(pin.name, pin.role, pin.layer, pin.box)
     cell.add_pin(net, "bulk", "Metal1", sides[0])
     cell.ring = dict(inner=inner, outer=outer, tap=tap)
+    cell.child = child
     return cell
