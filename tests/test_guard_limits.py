@@ -2,7 +2,8 @@ import klayout.db as db
 import pytest
 
 from timpa.cell import ParameterError
-from timpa.primitives import finger_array, guard_ring
+from timpa.primitives import finger_array, guard_ring, power_array
+from timpa.primitives.guard import clearances, widest
 
 
 @pytest.fixture
@@ -98,3 +99,15 @@ def test_ring_refuses_a_tap_row_of_the_other_body():
     fails(tapped, "tap", "port B is its NWell", tap="p")
     guard_ring(tapped, "p", net="GR")
     guard_ring(tapped, "n")
+
+
+def test_ring_keeps_the_wide_line_space_of_the_child_metal():
+    # M1.e applies beside lines wider than 0.3 um
+    assert clearances("p", True, 300, 300)["Metal1"] == 180
+    assert clearances("p", True, 300, 305)["Metal1"] == 220
+    assert clearances("p", True, 305, 0)["Metal1"] == 220
+    child = power_array("core", "sg13_hv_nmos", 8, 0.3, 0.45, current_ma=0.1, ratio=1, wiring_ohm=250)
+    assert widest(child.region("Metal1")) == 1000
+    ring = guard_ring(child, "p")
+    gap = ring.ring["inner"].bottom - child.region("Metal1").bbox().bottom
+    assert -gap >= 220

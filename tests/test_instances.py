@@ -28,7 +28,17 @@ EXPECTED = {
     "nhv_150ma": [("sg13_hv_nmos", 1100, 0.6, 220, "D G S B")],
 }
 
-RINGED = [name for name in sorted(EXPECTED) if "_guard" in name or "_ring" in name]
+# main, cascode, sense and sense cascode
+STACK = ("X G S B", "D GC X B", "SX G S B", "SD GC SX B")
+for name, model, w, l, main, sense in (
+    ("nhv_array_min", "sg13_hv_nmos", 0.3, 0.45, 8, 8),
+    ("phv_array_min", "sg13_hv_pmos", 0.3, 0.4, 8, 8),
+    ("phv_array_100ma", "sg13_hv_pmos", 10, 0.5, 800, 8),
+    ("nhv_array_100ma", "sg13_hv_nmos", 5, 0.6, 800, 8),
+):
+    EXPECTED[name] = [(model, w * count, l, count, nets) for count, nets in zip((main, main, sense, sense), STACK)]
+
+RINGED = [name for name in sorted(EXPECTED) if any(word in name for word in ("_guard", "_ring", "_array"))]
 
 
 def number(text):

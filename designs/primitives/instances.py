@@ -1,9 +1,11 @@
 import sys
 
-from timpa.primitives import finger_array, guard_ring, rating_ma
+from timpa.primitives import finger_array, guard_ring, power_array, rating_ma
 
 # power-stage finger: 100 mA over 800 fingers
 FINGER_MA = 0.125
+# the wiring drop of a linamp power array, 0.25 ohm at 100 mA, which a minimum array holds at its own rating
+WIRING_MV = 25
 
 
 def instances():
@@ -39,6 +41,16 @@ def instances():
                         current_ma=70)
     cells.append(guard_ring(core, "n", name="phv_70ma_guard"))
     cells.append(finger_array("nhv_150ma", "sg13_hv_nmos", nf=220, w=5, l=0.6, dummies=1, gate_ends=2, current_ma=150))
+
+    # power arrays: the smallest legal ones and the linamp output devices
+    for polarity, device, l_min, rating, ring in (("n", "sg13_hv_nmos", 0.45, 0.1, "p"), ("p", "sg13_hv_pmos", 0.4, 0.04, "n")):
+        core = power_array(f"{polarity}hv_array_min_core", device, nf=8, w=0.3, l=l_min, current_ma=rating, ratio=1,
+                           wiring_ohm=WIRING_MV / rating)
+        cells.append(guard_ring(core, ring, name=f"{polarity}hv_array_min"))
+    core = power_array("phv_array_100ma_core", "sg13_hv_pmos", nf=800, w=10, l=0.5, current_ma=100)
+    cells.append(guard_ring(core, "n", name="phv_array_100ma"))
+    core = power_array("nhv_array_100ma_core", "sg13_hv_nmos", nf=800, w=5, l=0.6, current_ma=100)
+    cells.append(guard_ring(core, "p", name="nhv_array_100ma"))
     return cells
 
 
