@@ -13,6 +13,9 @@ $(BUILD)/primitives/.built: designs/primitives/instances.py $(SOURCES)
 test:
 	$(PYTHON) -m pytest -q
 
+guard: all
+	$(PYTHON) -m timpa.checks.guard designs/guarded.toml
+
 signoff: all
 	@status=0; \
 	for configuration in $(CI_CONFIGURATIONS); do \
@@ -21,9 +24,13 @@ signoff: all
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-check: test signoff
+# the power arrays' wiring, from the networks that signoff extracted
+wiring: signoff
+	$(PYTHON) designs/primitives/wiring.py $(BUILD)/signoff/primitives/netlists
+
+check: test guard signoff wiring
 
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all test signoff check clean
+.PHONY: all test guard signoff wiring check clean

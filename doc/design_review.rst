@@ -34,7 +34,7 @@ First review
      - The headroom budget left out wiring. At ss, 125 C and 2.8 V the stack gives 112.8 mA with no series resistance and 99.8 mA with 0.6 ohm, and minimum contact and via counts alone add 0.45 ohm.
      - major
      - The power array's wiring adds at most 0.25 ohm on each side, and every primitive and ``linamp`` is extracted with resistance. The power_drive row holds each rated array to its rating with 0.5 V across it.
-     - ``parasitics = "rc"`` in ``signoff/primitives.toml``, held by ``tests/test_instances.py``. The power_drive row comes with the power array (``primitives:spec:power_drive``).
+     - ``parasitics = "rc"`` in ``signoff/primitives.toml``, held by ``tests/test_instances.py``. The power-array generator sizes its straps for 0.25 ohm (``tests/test_power.py``), ``make wiring`` holds the S and D wiring of each power array in signoff's extracted netlists to that bound, and the power_drive row holds the ``linamp`` arrays to their rating.
    * - 5
      - Only the PMOS input pair conducts at 0.5 V and only the NMOS pair at 2.8 V, while both conduct at 1.65 V, so gm_EA and with it the unity-gain frequency halve at the ends of the range.
      - major
@@ -54,7 +54,7 @@ First review
      - MN at 150 fingers of 10 um has 1.5 sense fingers, which cannot be spread evenly over four places.
      - minor
      - NMOS power fingers are 5 um wide, so MN has 800 fingers and 8 sense fingers at 4 places. The power-array generator refuses a sense count that does not fill its places evenly.
-     - The power array and its parameter tests (``primitives:spec:sense_ratio``).
+     - ``test_sense_fingers_fill_their_places`` in ``tests/test_power.py``, and the ``nhv_array_100ma`` instance (800 fingers of 5 um, 8 sense fingers at 4 places) in ``signoff/primitives.toml``.
    * - 9
      - The locked pending list holds rows for the register file and the hybrid regulator, which the first release does not need, and no release is cut while the list holds a row.
      - minor
@@ -69,7 +69,7 @@ First review
      - A patch that drops a guard ring from a generator could drop the requirement with it if the list of guarded cells lived in the generators.
      - found while fixing the plan
      - The guard-ring check reads the guarded cells from ``designs/guarded.toml``, apart from every generator.
-     - The guard-ring check and its fault (``timpa:fault:guard_ring_removed``).
+     - ``timpa.checks.guard`` with its tests in ``tests/test_guard_check.py``, and the ``guard_ring_removed`` fault of ``signoff/primitives.toml``, whose patch drops the rings of ``nhv_10x10_guard`` and ``phv_10x10_guard`` from ``designs/primitives/instances.py``.
    * - 12
      - In the nested loop the capacitor that sets the bandwidth is Cm1, so halving the driver's capacitor would not show as the specified "Cc halved" fault. The model gives 31 to 46 deg with Cm1 halved at low gm, so row 2 should catch it, but a design with more margin may not.
      - found while fixing the plan

@@ -15,7 +15,7 @@ python3 -m pip install -e '.[test]'
 | Command | Does |
 |---|---|
 | `make` | builds every layout and netlist from source into `build/` |
-| `make check` | runs the tests (`make test`) and `signoff run` on each CI configuration (`make signoff`), then prints `signoff/pending` |
+| `make check` | runs the tests (`make test`), the guard-ring check (`make guard`), `signoff run` on each CI configuration (`make signoff`), which prints `signoff/pending`, and the wiring check of the power arrays (`make wiring`) |
 
 `.ci/run` installs the package, runs `make` and `make check`, and prints the wall time of each step.
 
@@ -33,6 +33,7 @@ A pin file has one line per port, in port order: name, role (`signal`, `supply` 
 |---|---|---|
 | `finger_array` | `name`, `device` (`sg13_hv_nmos`, `sg13_hv_pmos`, `sg13_lv_nmos`, `sg13_lv_pmos`), `nf` fingers, finger width `w` (0.3 to 10 um), length `l` (0.45, 0.4 or 0.13 um and up), `dummies` per end, `gate_ends` (1 or 2), `bulk` (`True` for a tap row), `current_ma` rating | D G S B |
 | `guard_ring` | `child` cell, `tap` (`p` in substrate, `n` in NWell), `net` (default `B`), ring `width` (0.3 to 12.16 um), extra `space` | the child's ports and `net` |
+| `power_array` | `name`, `device`, `nf` main fingers (even), `w`, `l`, `current_ma` rating, sense `ratio` (default 100), sense `places` (4 or more), `dummies` per end (1 or more), `wiring_ohm` (default 0.25) | D G GC S B X SD SX |
 
 A finger array alternates source and drain stripes from a source at the left. The gates are strapped in poly and Metal1 at the top (`G`), and also at the bottom when `gate_ends` is 2. Every source and drain stripe is contacted along its length and carried up to Metal2 by a column of vias. The drain stripes meet in a Metal2 bus above the device (`D`) and the source stripes in one below it (`S`). Dummy fingers are tied to the source through a poly strap of their own. When the finger count is odd, the first dummy at the right end lies between the last drain and a source stripe, so the netlist carries it as an off device. With `bulk`, a tap row below the device carries `B` in Metal1. Without it, `B` is the substrate or the NWell, and the cell can only be placed inside a guard ring or a parent that ties it.
 
@@ -40,9 +41,27 @@ The stripes and buses are sized for `current_ma` between D and S from the curren
 
 Metal wider than 30 um needs slits (rule Slt.c), so a bus above 60 mA is drawn as two or three equal strips instead. Every stripe of the bus's net crosses all of its strips, and a bar at each end of the bus joins them. The pin is the middle strip, or the outer one of two. Each bar carries the current of the strips on one side of the pin strip, so the pin can be fed from either end. A strip alone carries only its share, so a parent that feeds the full rating into the middle of the bus must reach every strip, for example with vias from above. A bar ends on a stripe and is at most 30 um wide, which limits a bus to about 170 mA. For an HV PMOS at L = 0.5 um, whose stripes of one net are 1.76 um apart, `rating_ma` gives 169.44 mA.
 
-The guard ring places its child at the origin and draws a closed ring of tap diffusion at the least legal distance from it, contacted at the minimum pitch on all four sides. An `n` ring also draws the NWell over the child, and a ring around a thick-oxide child lies inside ThickGateOx. The ring carries `net`. When the child has a bulk port on the body that the ring ties (the substrate for `p`, the NWell for `n`), `net` must be that port's name, and the ring takes the port over. Otherwise `net` is a new port. A `net` that names a signal port, or a bulk port on the other body, is refused.
+The guard ring places its child at the origin and draws a closed ring of tap diffusion at the least legal distance from it, contacted on all four sides with contacts at most 1.5 um apart. A denser ring ties the body no better, and Magic makes a node of every ring contact: at the minimum pitch the resistance extraction of a 200-finger power array in its ring took 33 s, against 6 s at this spacing. An `n` ring also draws the NWell over the child, and a ring around a thick-oxide child lies inside ThickGateOx. The ring carries `net`. When the child has a bulk port on the body that the ring ties (the substrate for `p`, the NWell for `n`), `net` must be that port's name, and the ring takes the port over. Otherwise `net` is a new port. A `net` that names a signal port, or a bulk port on the other body, is refused.
 
-The power array, common-centroid pair, cascode mirror, rppd and cap_cmim unit arrays are not built yet. Their rows stand in `signoff/pending`.
+### Power array
+
+A power array is a main device (M1, from S to X) and its cascode (M2, from X to D) on one diffusion, with a sense device (M3, from S to SX) and its cascode (M4, from SX to SD) drawn among their fingers. Every pair of main fingers reads S G X GC D GC X G S along the row, so the node X between the two devices is a stripe of shared diffusion. The sense fingers take the same form with SX for X and SD for D. The sense ratio is `nf` over the sense finger count, which must fill `places` equally in pairs about their drain islands. The places are spread symmetrically about the centre of the row, the pair count before the first equal to the count after the last. A dummy finger tied to S at each end gives every finger, main or sense, a gate on each side at the same pitch. The sense fingers share the main source stripes but have their own drain islands, and the sense drain current runs only in its own line.
+
+| Net | Drawn as |
+|---|---|
+| G, GC | a Metal1 line 1 um wide over the poly strap of the main gates below the row, and of the cascode gates above it |
+| S, D | straps of Metal2 to TopMetal1 in parallel below and above the row, joined to each stripe by a column of Via2 to TopVia1; the pin is the TopMetal1 strap |
+| X, SX | Kelvin lines of minimum-width Metal3 over the row, joined by Via2 to every stripe of the net; they carry no current |
+| SD | a Metal3 line over the row, wide enough that the sense current drops no more along it than the main current in the drain strap |
+| B | the NWell or the substrate, tied by a guard ring or a parent |
+
+The straps are sized for the rating and for the wiring resistance. Each strap is at least as wide as the share of half the rating in each of its layers needs at the current densities of the SG13G2 Process Specification Rev. 1.2, Section 2.15. It is then widened in steps of 0.5 um until the resistance from the middle of the strap to the farthest finger is at most `wiring_ohm`, with every layer at its sheet resistance and every cut at its resistance at the high-resistance corner of the kit's Magic extraction rules. A strap is at most 30 um wide (Slt.c), and a row too long for that is refused. That resistance counts the straps as fed at their middle, so a parent must feed D and S there or along the whole strap. The resistance and the strap width are returned in `cell.power`.
+
+A minimum array of 0.3 um fingers has one contact and one via per stripe, which alone adds about 15 ohm, so it is built with its own `wiring_ohm` (25 mV at its rating, the drop that 0.25 ohm gives at 100 mA).
+
+Bad parameters are refused with the parameter named: an odd `nf`, a `ratio` that does not divide `nf`, a sense finger count that does not fill the places evenly in pairs, an odd number of places that cannot lie symmetric about the centre, and a rating over what the stripes, the strap vias or the sense drain vias carry.
+
+The common-centroid pair, cascode mirror, rppd and cap_cmim unit arrays are not built yet. Their rows stand in `signoff/pending`.
 
 ## Test instances
 
@@ -64,6 +83,46 @@ The power array, common-centroid pair, cascode mirror, rppd and cap_cmim unit ar
 | `nhv_150ma` | HV NMOS | 220 x 5 / 0.6 | 1 | 2 | tap row | 150 mA, three bus strips |
 
 The next four cover odd finger counts, whose first right-hand dummy is an off device in the netlist, long gates, rings wider than 0.3 um (which keep the wide-line Metal1 space M1.e) and arrays at their full rating. The last two carry buses that are split into strips. The power-stage instances use the gate lengths at which the SG13G2 Process Specification (Rev. 1.2, Sections 2.4 and 2.5) rates the thick-oxide gate for 3.3 V, and carry 0.125 mA per finger, the share of one finger in a 100 mA array of 800.
+
+The power arrays are listed apart. Each sits inside a guard ring 0.3 um wide, a p ring around the NMOS arrays and an n ring around the PMOS ones.
+
+| Cell | Device | nf x w / l (um) | Sense fingers, places | Rating | Wiring bound | Strap width | Size (um) |
+|---|---|---|---|---|---|---|---|
+| `nhv_array_min` | HV NMOS | 8 x 0.3 / 0.45 | 8 at 4, ratio 1 | 0.1 mA | 250 ohm | 1.64 um | 30.7 x 7.6 |
+| `phv_array_min` | HV PMOS | 8 x 0.3 / 0.4 | 8 at 4, ratio 1 | 0.04 mA | 625 ohm | 1.64 um | 29.2 x 7.6 |
+| `phv_array_100ma` | HV PMOS | 800 x 10 / 0.5 | 8 at 4, ratio 100 | 100 mA | 0.25 ohm | 10.31 um | 1426.5 x 34.7 |
+| `nhv_array_100ma` | HV NMOS | 800 x 5 / 0.6 | 8 at 4, ratio 100 | 100 mA | 0.25 ohm | 10.81 um | 1588.2 x 30.7 |
+
+The last two are the output devices of `linamp` with their cascodes (MP with MPC, MN with MNC). Their sense places hold the 51st, 152nd, 253rd and 354th finger pairs of 404. The two minimum arrays are the smallest that the generator accepts at its default places and dummies.
+
+## Layout checks
+
+Two checks of the project's own stand beside the sign-off.
+
+`python3 -m timpa.checks.guard designs/guarded.toml` reads the cells that must be guarded from `designs/guarded.toml`, which is kept apart from every generator, and their GDS from the path pattern given there. For each cell it finds a closed ring of tap diffusion of the listed type around all of its devices (p+ in substrate around NMOS, n+ in NWell around PMOS), with a contact on the ring and under Metal1 at least every 2 um. It prints one line for each problem, naming the cell, and exits non-zero when a ring is missing, open or uncontacted, when the devices do not suit the ring, when a listed cell or its GDS is missing, or when the list or a GDS cannot be read. `make guard` runs it on the built instances. Extraction does not see a missing ring, so the guard-ring fault of `signoff/primitives.toml` runs this check.
+
+`python3 -m timpa.checks.wiring NETLIST NET GATE...` reads an extracted netlist, takes the resistors within NET and the nodes where a device gated by one of the GATE nets has its source or drain on NET, and solves that network in ngspice with 1 A spread evenly over those nodes and the port held at 0 V. It prints the worst node voltage as `wiring_ohm`. It fails on a line it cannot read, a resistor from NET to another net, device nodes that no resistor joins to the port, or an ngspice error. `make wiring`, run by `make check` after the sign-off, applies it to the S and D pins of every power array in the netlists that signoff extracted, and fails when either is over the array's wiring bound.
+
+## Benches
+
+The primitive benches are plain ngspice decks in `benches/primitives/`, which signoff runs on the netlists that it extracts from the layouts of `signoff/primitives.toml`. Each deck holds every power array that `designs/primitives/instances.py` builds, with its rating and design ratio as parameters, and prints the worst figure over them. `tests/test_power_benches.py` holds each deck's list of arrays and their ratings to the generator, and each design ratio to the finger counts drawn in the GDS (the stripes of X and of SX under their lines).
+
+| Bench | Figures | Method | Cost per run |
+|---|---|---|---|
+| `sense` | `ratio_err_pct`, the worst array's `ratio_dev_pct` (signed) and each array's `ratio_dev_pct_TAG` | D and SD held at `vd` (default VDD / 2), S and the ring at the source rail, GC at the far rail. The gate drive of every array is swept together from 0 to VDD in steps of 2 %, and each array's ratio is read where its main current crosses `load` times its rating, interpolated on the logarithm of the current. The error is the design ratio times the SD current against the D current. | 1.1 core-minutes (68 s on average, 91 s at most), 55 core-minutes for its 18 corner runs and 30 samples |
+| `powerdrive` | `i_pct`, the least over the arrays | 0.5 V from S to D at the pins, SD with D, GC at the far rail, and the main gate 0.3 V from the far rail, so that the gate-source voltage is VDD - 0.3 V. The D current as a percentage of the rating. | 0.6 core-minutes (34 s on average), 5 core-minutes for its 9 corner runs |
+
+The power_drive row of the limits reads "main gate 0.3 V from its source rail". Taken literally that is a gate-source voltage of 0.3 V, at which no array conducts. The bench drives the gate to 0.3 V from the far rail instead, as a driver does at full current, which is the case that the design review worked (finding 4).
+
+Much of a run on the extracted arrays is spent expanding the kit's device subcircuits and ordering the matrix of each new analysis, which is why the sense bench reads every array from one sweep. The costs and the figures below come from one run, `signoff run signoff/primitives.toml --only spec` on 2026-12-20, on an 8-core machine with 8 runs at a time, and every figure is taken on the extracted netlists.
+
+| Row | Worst figure | Where | Limit |
+|---|---|---|---|
+| sense_ratio | 0.239 % | ff, -40 C, load 1.0 | at most 2 % |
+| power_drive | 180.7 % | ss, 125 C | at least 100 % |
+| sense_ratio_mc (stretch) | 85.7 %, 3 sigma of 30 samples, not met | tt, 27 C, load 0.02 | at most 10 % |
+
+The stretch row takes the worst array in each sample, which in every one of the 30 samples was a minimum array. Eight fingers of 0.3 um at 2 % of their rating work in weak inversion, where their threshold mismatch moves the ratio by tens of percent. The `linamp` arrays, read from the same 30 samples, give a 3 sigma of 3.9 % (`phv_array_100ma`, mean 0.06 %) and 7.0 % (`nhv_array_100ma`, mean 0.13 %). On the schematic netlists the same bench gives at most 0.010 % over every corner, temperature and load (`signoff sim signoff/primitives.toml sense --schematic`, and `tests/test_power_benches.py` at tt), against 0.239 % extracted, so the extracted figure carries the wiring and the drawn ratio, and a wrong ratio or swapped drain pins would show as an error of 50 % or more in both.
 
 ## Documents
 
