@@ -44,8 +44,6 @@ LAYERS = {
 }
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
-# the cut above each metal
-VIA_ABOVE = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
 
 RULES = {
     "Act.a": (150, "Activ width"),
@@ -140,7 +138,8 @@ LINE_CURRENT = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Met
 CUT_CURRENT = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
 
 # ohm per square and ohm per cut at the high-resistance corner of the kit's
-# Magic extraction rules, which is what the ss corner extracts with
+# Magic extraction rules; generators size wiring against these, though
+# signoff's extraction uses the typical values at every corner
 SHEET_OHM = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103, "TopMetal1": 0.021}
 CUT_OHM = {"Cont": 22.0, "Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0, "TopVia1": 4.0}
 

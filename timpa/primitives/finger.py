@@ -60,9 +60,9 @@ def finger_sizes(device, w, l):
     return kind, width, gate
 
 
-def current(current_ma, least_text="0 mA or more"):
+def current(current_ma):
     if not isinstance(current_ma, (int, float)) or isinstance(current_ma, bool) or not current_ma >= 0 or math.isinf(current_ma):
-        raise ParameterError("current_ma", f"{current_ma!r} is not a current of {least_text}")
+        raise ParameterError("current_ma", f"{current_ma!r} is not a current of 0 mA or more")
     return current_ma
 
 
