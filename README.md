@@ -101,7 +101,7 @@ Two checks of the project's own stand beside the sign-off.
 
 `python3 -m timpa.checks.guard designs/guarded.toml` reads the cells that must be guarded from `designs/guarded.toml`, which is kept apart from every generator, and their GDS from the path pattern given there. For each cell it finds a closed ring of tap diffusion of the listed type around all of its devices (p+ in substrate around NMOS, n+ in NWell around PMOS), with a contact on the ring and under Metal1 at least every 2 um. It prints one line for each problem, naming the cell, and exits non-zero when a ring is missing, open or uncontacted, when the devices do not suit the ring, when a listed cell or its GDS is missing, or when the list or a GDS cannot be read. `make guard` runs it on the built instances. Extraction does not see a missing ring, so the guard-ring fault of `signoff/primitives.toml` runs this check.
 
-`python3 -m timpa.checks.wiring NETLIST NET GATE...` reads an extracted netlist, takes the resistors within NET and the nodes where a device gated by one of the GATE nets has its source or drain on NET, and solves that network in ngspice with 1 A spread evenly over those nodes and the port held at 0 V. It prints the worst node voltage as `wiring_ohm`. It fails on a line it cannot read, a resistor from NET to another net, device nodes that no resistor joins to the port, or an ngspice error. `make wiring`, run by `make check` after the sign-off, applies it to the S and D pins of every power array in the netlists that signoff extracted, and fails when either is over the array's wiring bound. Those netlists carry the typical resistances of the kit's Magic rules at every corner, so this check reads the wiring at typical values, while the generator sizes it at the high-resistance corner. In the CI run of 2026-12-20 the linamp arrays measured 0.198 ohm (PMOS) and 0.210 ohm (NMOS) on both pins, and the generator's own figure at typical values is within 3 % of both.
+`python3 -m timpa.checks.wiring NETLIST NET GATE...` reads an extracted netlist, takes the resistors within NET and the nodes where a device gated by one of the GATE nets has its source or drain on NET, and solves that network in ngspice with 1 A spread evenly over those nodes and the port held at 0 V. It prints the worst node voltage as `wiring_ohm`. It fails on a line it cannot read, a resistor from NET to another net, device nodes that no resistor joins to the port, or an ngspice error. `make wiring`, run by `make check` after the sign-off, applies it to the S and D pins of every power array in the netlists that signoff extracted, and fails when either is over the array's wiring bound. Those netlists carry the typical resistances of the kit's Magic rules at every corner, so this check reads the wiring at typical values, while the generator sizes it at the high-resistance corner. In the CI run of 2026-12-20 the linamp arrays measured 0.198 ohm (PMOS) and 0.210 ohm (NMOS) on both pins, and the generator's own figure at typical values lies within 3.1 % of both.
 
 ## Benches
 
