@@ -28,9 +28,13 @@ signoff: all
 wiring: signoff
 	$(PYTHON) designs/primitives/wiring.py $(BUILD)/signoff/primitives/netlists
 
-check: test guard signoff wiring
+# the pairs' offsets over the mismatch samples of the sign-off, against A_VT by hand
+mismatch: signoff
+	$(PYTHON) -m timpa.checks.mismatch benches/primitives/pair.sp $(BUILD)/signoff/primitives/spec/pair $(BUILD)/primitives
+
+check: test guard signoff wiring mismatch
 
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all test guard signoff wiring check clean
+.PHONY: all test guard signoff wiring mismatch check clean

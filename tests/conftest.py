@@ -1,4 +1,6 @@
 import importlib.util
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -26,3 +28,24 @@ def written(tmp_path_factory):
 def wider_than_slit_free(metal):
     """Metal wider than 30 um, found in the steps of the deck's Slt.c (acute limit is mode 3)."""
     return metal.sized(-3_000, 3).sized(-12_000, 3)
+
+
+def run_with(folder, bench, stand_ins):
+    """A primitive bench deck run on stand-in cells of known figures. Returns ngspice's result and what it printed."""
+    text = (ROOT / f"benches/primitives/{bench}.sp").read_text()
+    title, body = text.split("\n", 1)
+    (folder / "run.sp").write_text(f"{title}\n{stand_ins}\n{body}")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    printed = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.M))
+    return done, {name: float(number) for name, number in printed.items() if re.match(r"^[-+0-9.eE]+$", number)}
+
+
+def schematic_sim(folder, names, bench, scratch):
+    """signoff sim of a primitive bench at tt on the schematic netlists of the named cells in folder."""
+    configuration = scratch / f"{bench}.toml"
+    configuration.write_text(
+        f'include = "signoff/primitives.limits.toml"\nname = "{bench}_schematic"\n\n[library]\ncells = {sorted(names)!r}\n'
+        f'layout = ""\nschematic = "{folder}/{{cell}}.spice"\nparasitics = "rc"\n\n'
+        f'[[bench]]\nname = "{bench}"\ndeck = "benches/primitives/{bench}.sp"\n'.replace("'", '"'))
+    return subprocess.run(["signoff", "sim", str(configuration), bench, "--schematic", "--corner", "tt", "--samples", "0"],
+                          cwd=ROOT, capture_output=True, text=True)

@@ -38,7 +38,27 @@ for name, model, w, l, main, sense in (
 ):
     EXPECTED[name] = [(model, w * count, l, count, nets) for count, nets in zip((main, main, sense, sense), STACK)]
 
-RINGED = [name for name in sorted(EXPECTED) if any(word in name for word in ("_guard", "_ring", "_array"))]
+# pairs: A and B of each row, each unit two fingers
+for polarity, model, w, l, units_per_row, rows in (
+    ("n", "sg13_hv_nmos", 0.3, 0.45, 2, 1),
+    ("p", "sg13_hv_pmos", 0.3, 0.4, 2, 1),
+    ("n", "sg13_hv_nmos", 5, 1, 2, 2),
+    ("p", "sg13_hv_pmos", 5, 1, 2, 2),
+):
+    name = f"{polarity}hv_pair_{'min' if rows == 1 else 'linamp'}"
+    fingers = 2 * units_per_row
+    EXPECTED[name] = [(model, w * fingers, l, fingers, nets) for _ in range(rows) for nets in ("DA GA S B", "DB GB S B")]
+
+# mirrors: reference, its cascode, output and its cascode
+for polarity, model in (("n", "sg13_hv_nmos"), ("p", "sg13_hv_pmos")):
+    for size, w, l, reference, output in (("min", 0.3, 0.45 if polarity == "n" else 0.4, 2, 4), ("1to1", 1, 2, 4, 4),
+                                          ("1to4", 2, 2, 2, 8)):
+        name = f"{polarity}hv_mirror_{size}"
+        core = f"{name}_core"
+        nets = (f"{core}/XR IN S B", f"IN CASB {core}/XR B", f"{core}/XO IN S B", f"OUT CASB {core}/XO B")
+        EXPECTED[name] = [(model, w * count, l, count, wired) for count, wired in zip((reference, reference, output, output), nets)]
+
+RINGED = [name for name in sorted(EXPECTED) if any(word in name for word in ("_guard", "_ring", "_array", "_pair", "_mirror"))]
 
 
 def number(text):

@@ -1,10 +1,9 @@
 import re
-import subprocess
 
 import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_with, schematic_sim
 from timpa import tech
 
 PORTS = ["D", "G", "GC", "S", "B", "X", "SD", "SX"]
@@ -71,14 +70,7 @@ def test_sense_ratio_is_the_drawn_ratio(written):
 def test_sense_bench_on_the_schematic(written, tmp_path):
     """On the schematic netlists the sense and main devices differ only in finger count, so every array reads its design ratio."""
     folder, cells = written
-    names = sorted(arrays(cells))
-    configuration = tmp_path / "sense.toml"
-    configuration.write_text(
-        f'include = "signoff/primitives.limits.toml"\nname = "sense_schematic"\n\n[library]\ncells = {names!r}\n'
-        f'layout = ""\nschematic = "{folder}/{{cell}}.spice"\nparasitics = "rc"\n\n'
-        '[[bench]]\nname = "sense"\ndeck = "benches/primitives/sense.sp"\n'.replace("'", '"'))
-    done = subprocess.run(["signoff", "sim", str(configuration), "sense", "--schematic", "--corner", "tt", "--samples", "0"],
-                          cwd=ROOT, capture_output=True, text=True)
+    done = schematic_sim(folder, arrays(cells), "sense", tmp_path)
     assert done.returncode == 0, done.stdout + done.stderr
     runs = [line for line in done.stdout.splitlines() if line.startswith("sense tt ")]
     assert len(runs) == 6, done.stdout
@@ -86,3 +78,41 @@ def test_sense_bench_on_the_schematic(written, tmp_path):
         figures = dict(re.findall(r"(ratio_dev_pct_\w+)=(\S+?),", line))
         assert sorted(figures) == sorted(f"ratio_dev_pct_{tag}" for tag in deck("sense")[1]), line
         assert all(abs(float(value)) < 0.05 for value in figures.values()), line
+
+
+ARRAYS = {"phv_array_100ma": (100e-3, 100), "phv_array_min": (0.04e-3, 1), "nhv_array_100ma": (100e-3, 100),
+          "nhv_array_min": (0.1e-3, 1)}
+
+
+def array_stand_ins(deviations, middle=1.65):
+    """Arrays whose currents grow exponentially with the gate drive, the sense current off its ratio by the given percentage.
+
+    The main current reaches the rating at a drive of middle volts.
+    """
+    parts = []
+    for (cell, (rating, ratio)), deviation in zip(ARRAYS.items(), deviations):
+        drive = "v(G,S)" if cell.startswith("n") else "v(S,G)"
+        main = f"{rating}*exp(({drive} - {middle})/0.2)"
+        sense = f"{main}/{ratio}*(1 + {deviation}/100)"
+        ends = ("D S", "SD S") if cell.startswith("n") else ("S D", "S SD")
+        parts.append(f".subckt {cell} D G GC S B X SD SX\nBD {ends[0]} I = {main}\nBSD {ends[1]} I = {sense}\n"
+                     f".ends {cell}")
+    return "\n".join(parts)
+
+
+@pytest.mark.parametrize("deviations", [(0.5, -1.5, 0.2, 0.1), (-1.5, 0.5, 0.1, 0.2), (0.1, 0.2, 0.3, -0.4)])
+def test_sense_bench_reads_each_ratio_and_the_worst(tmp_path, deviations):
+    done, printed = run_with(tmp_path, "sense", array_stand_ins(deviations))
+    assert done.returncode == 0, done.stdout + done.stderr
+    for tag, deviation in zip(("p100", "pmin", "n100", "nmin"), deviations):
+        assert printed[f"ratio_dev_pct_{tag}"] == pytest.approx(deviation, abs=1e-6), tag
+    worst = max(deviations, key=abs)
+    assert printed["ratio_err_pct"] == pytest.approx(abs(worst), abs=1e-6)
+    assert printed["ratio_dev_pct"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_sense_bench_prints_no_worst_when_an_array_falls_short(tmp_path):
+    """Arrays that never reach 2 % of their rating in the sweep leave nothing to judge."""
+    done, printed = run_with(tmp_path, "sense", array_stand_ins((0.1, 0.1, 0.1, 0.1), middle=5))
+    assert "does not reach its current within the sweep" in done.stdout
+    assert "ratio_err_pct" not in printed and "ratio_dev_pct" not in printed

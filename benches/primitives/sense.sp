@@ -55,18 +55,27 @@ Bk_nmin k_nmin 0 V = ratio_nmin
 .control
 dc Vdrive 0 1 0.02
 let worst = 0
+let missing = 0
 foreach array p100 pmin n100 nmin
   let current_$array = ln(abs(i(Vd_$array)) + 1e-18)
   let deviation_$array = 100 * (v(k_$array) * i(Vsd_$array) / i(Vd_$array) - 1)
   let target = ln(v(t_$array)[0])
+  * a failed measure leaves the sentinel in place, and no figure is printed
+  let found = 1e9
   meas dc ratio_dev_pct_$array find deviation_$array when current_$array=$&target
   let found = ratio_dev_pct_$array
+  if found > 1e8
+    echo "array $array does not reach its current within the sweep"
+    let missing = missing + 1
+  end
   if abs(found) > abs(worst)
     let worst = found
   end
 end
-let err = abs(worst)
-echo "ratio_err_pct = $&err"
-echo "ratio_dev_pct = $&worst"
+if missing = 0
+  let err = abs(worst)
+  echo "ratio_err_pct = $&err"
+  echo "ratio_dev_pct = $&worst"
+end
 .endc
 .end

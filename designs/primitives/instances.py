@@ -1,11 +1,13 @@
 import sys
 
-from timpa.primitives import finger_array, guard_ring, power_array, rating_ma
+from timpa.primitives import cascode_mirror, cc_pair, finger_array, guard_ring, power_array, rating_ma
 
 # power-stage finger: 100 mA over 800 fingers
 FINGER_MA = 0.125
 # the wiring drop of a linamp power array, 0.25 ohm at 100 mA, which a minimum array holds at its own rating
 WIRING_MV = 25
+# output current of each mirror, for 10 uA into the bias mirrors
+MIRROR_MA = {"min": 0.01, "1to1": 0.01, "1to4": 0.04}
 
 
 def instances():
@@ -51,6 +53,20 @@ def instances():
     cells.append(guard_ring(core, "n", name="phv_array_100ma"))
     core = power_array("nhv_array_100ma_core", "sg13_hv_nmos", nf=800, w=5, l=0.6, current_ma=100)
     cells.append(guard_ring(core, "p", name="nhv_array_100ma"))
+
+    # pairs and mirrors: the smallest legal ones, the linamp input pairs of 40 um2 a device and the bias mirrors
+    for polarity, device, l_min, ring in (("n", "sg13_hv_nmos", 0.45, "p"), ("p", "sg13_hv_pmos", 0.4, "n")):
+        prefix = f"{polarity}hv"
+        cells.append(guard_ring(cc_pair(f"{prefix}_pair_min_core", device, n=2, w=0.3, l=l_min), ring,
+                                name=f"{prefix}_pair_min"))
+        cells.append(guard_ring(cc_pair(f"{prefix}_pair_linamp_core", device, n=4, w=5, l=1, rows=2), ring,
+                                name=f"{prefix}_pair_linamp"))
+        cells.append(cascode_mirror(f"{prefix}_mirror_min", device, w=0.3, l=l_min, ratio=2,
+                                    current_ma=MIRROR_MA["min"]))
+        cells.append(cascode_mirror(f"{prefix}_mirror_1to1", device, w=1, l=2, ratio=1, units=2,
+                                    current_ma=MIRROR_MA["1to1"]))
+        cells.append(cascode_mirror(f"{prefix}_mirror_1to4", device, w=2, l=2, ratio=4,
+                                    current_ma=MIRROR_MA["1to4"]))
     return cells
 
 

@@ -52,3 +52,8 @@ def metal_space(layer, width):
     if width > rule(f"{prefix}.e.width"):
         return rule(f"{prefix}.e")
     return rule(f"{prefix}.b")
+
+
+def pad_side():
+    """Side of a square metal pad that holds one via of a stack and meets the least metal area."""
+    return max(rule("V1.a") + 2 * rule("V2.c1"), grid_up(math.isqrt(rule("M2.d") - 1) + 1))

@@ -179,27 +179,46 @@ def rating_ma(device, nf, w, l):
     return min(min(stripes.limits_ma().values()) * nf / min(2, nf), bus_most_ma(2 * stripes.pitch))
 
 
-def tie_dummies(cell, ends, gate_left, gate, strap, metal1_low):
+def tie_dummies(cell, ends, gate_left, gate, strap, column_end, row_top=None):
     """Dummy gates tied through a poly strap of their own to the outermost source stripe at each end.
 
-    ends holds the dummy gate indices at the left and at the right end, each with
-    the centre of the outermost stripe there. strap is the strap's bottom and top.
+    ends holds the dummy gate indices at an end of the row, each with the centre
+    of the outermost stripe there. strap is the strap's bottom and top, above the
+    row, or below it when row_top (the top of the diffusion) is given. The Metal1
+    of the outer stripe is drawn from column_end to the tie.
     """
     strap_low, strap_high = strap
-    for side, (indices, outer) in enumerate(ends):
+    below = row_top is not None
+    for indices, outer in ends:
         low_x, high_x = gate_left(indices[0]), gate_left(indices[-1]) + gate
         if high_x - low_x < POLY_BAR:
-            low_x, high_x = (high_x - POLY_BAR, high_x) if side == 0 else (low_x, low_x + POLY_BAR)
+            low_x, high_x = (high_x - POLY_BAR, high_x) if outer < low_x else (low_x, low_x + POLY_BAR)
         for index in indices:
-            cell.box("GatPoly", gate_left(index), -rule("Gat.c"), gate_left(index) + gate, strap_high)
+            if below:
+                cell.box("GatPoly", gate_left(index), strap_low, gate_left(index) + gate, row_top + rule("Gat.c"))
+            else:
+                cell.box("GatPoly", gate_left(index), -rule("Gat.c"), gate_left(index) + gate, strap_high)
         cell.box("GatPoly", low_x, strap_low, high_x, strap_high)
         cuts = contact_row(cell, low_x + rule("Cnt.d"), strap_low, high_x - rule("Cnt.d"), strap_high)
         left = min(cuts[0].left - rule("M1.c1"), outer - COLUMN // 2)
         right = max(cuts[-1].right + rule("M1.c1"), outer + COLUMN // 2)
         height = max(CONT, grid_up(math.ceil(rule("M1.d") / (right - left))))
-        top = cuts[0].bottom + height
-        cell.box("Metal1", left, cuts[0].bottom, right, top)
-        cell.box("Metal1", outer - COLUMN // 2, metal1_low, outer + COLUMN // 2, top)
+        if below:
+            bottom = cuts[0].top - height
+            cell.box("Metal1", left, bottom, right, cuts[0].top)
+            cell.box("Metal1", outer - COLUMN // 2, bottom, outer + COLUMN // 2, column_end)
+        else:
+            top = cuts[0].bottom + height
+            cell.box("Metal1", left, cuts[0].bottom, right, top)
+            cell.box("Metal1", outer - COLUMN // 2, column_end, outer + COLUMN // 2, top)
+
+
+def row_implant(cell, kind, right, width):
+    """The pSD over a PMOS row of diffusion from 0 to right and 0 to width, or None for an NMOS row."""
+    if kind.polarity == "p":
+        gate_space = rule("pSD.i1") if kind.thick else rule("pSD.i")
+        return cell.box("pSD", -rule("pSD.c"), -gate_space, right + rule("pSD.c"), width + gate_space)
+    return None
 
 
 def well_and_oxide(cell, kind, outline):
@@ -313,9 +332,7 @@ def finger_array(name, device, nf, w, l, dummies=0, gate_ends=1, bulk=True, curr
     # implants, bulk tap and wells
     metal1_bottom = min([metal1_low] + [bar.bottom for bar in gate_bars])
     if kind.polarity == "p":
-        gate_space = rule("pSD.i1") if kind.thick else rule("pSD.i")
-        implant = cell.box("pSD", -rule("pSD.c"), -gate_space, active_right + rule("pSD.c"), width + gate_space)
-        tap_top = implant.bottom - rule("pSD.d1")
+        tap_top = row_implant(cell, kind, active_right, width).bottom - rule("pSD.d1")
     else:
         gate_space = rule("pSD.j1") if kind.thick else rule("pSD.j")
         tap_top = -gate_space - rule("pSD.c1")

@@ -3,15 +3,14 @@ from dataclasses import dataclass, replace
 
 from timpa import tech
 from timpa.cell import Cell, ParameterError, um
-from timpa.primitives.draw import contact_row, metal_space, spread, width_for
-from timpa.primitives.finger import COLUMN, POLY_BAR, STRIPE, VIA, Stripes, count, finger_sizes, tie_dummies, well_and_oxide
-from timpa.tech import grid_down, grid_up, rule
+from timpa.primitives.draw import width_for
+from timpa.primitives.finger import COLUMN, VIA, count, finger_sizes
+from timpa.primitives.stack import Stack, vias_in
+from timpa.tech import grid_up, rule
 
 STRAP_LAYERS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 STACK = ("Via2", "Via3", "Via4")
 TOP_VIA = rule("TV1.a")
-# gate lines are widened past their contacts to keep the RC of a millimetre row well under a nanosecond
-GATE_LINE = 1_000
 KELVIN = rule("M3.a")
 SLIT_FREE = rule("Slt.c")
 STRAP_STEP = 500
@@ -47,10 +46,6 @@ def strap_shares():
     conductance = {layer: 1 / tech.SHEET_OHM[layer] for layer in STRAP_LAYERS}
     total = sum(conductance.values())
     return {layer: value / total for layer, value in conductance.items()}
-
-
-def vias_in(low, high, size, space, enclosure):
-    return spread(low + enclosure, high - enclosure, size, size + space)
 
 
 @dataclass(frozen=True)
@@ -129,24 +124,9 @@ def power_array(name, device, nf, w, l, current_ma, ratio=100, places=4, dummies
                                        "about their drain islands")
     order = arrangement(nf // 2, places, sense // (2 * places))
 
-    stripes = Stripes(width, gate)
-    pitch = stripes.pitch
-    roles = ["S"] * (dummies + 1)
-    kinds = ["dummy"] * dummies
-    for kind_of_pair in order:
-        middle, drain = ("X", "D") if kind_of_pair == "main" else ("SX", "SD")
-        kinds += ["G", "GC", "GC", "G"]
-        roles += [middle, drain, middle, "S"]
-    kinds += ["dummy"] * dummies
-    roles += ["S"] * dummies
-    gates = len(kinds)
-    active_right = gates * pitch + STRIPE
-
-    def gate_left(index):
-        return index * pitch + STRIPE
-
-    def column_centre(index):
-        return index * pitch + STRIPE // 2
+    row = Stack(kind, width, gate, order, {"main": ("X", "D"), "sense": ("SX", "SD")}, dummies)
+    stripes, roles, kinds, gates = row.stripes, row.roles, row.kinds, row.gates
+    column_centre = row.column_centre
 
     # current of a source or drain stripe between two fingers
     finger_ma = current_ma / nf
@@ -157,42 +137,12 @@ def power_array(name, device, nf, w, l, current_ma, ratio=100, places=4, dummies
         raise ParameterError("current_ma", f"{current_ma} mA is over the {limits[least] * nf / 2:g} mA that the {least} carry")
 
     cell = Cell(name, ["D", "G", "GC", "S", "B", "X", "SD", "SX"])
-    cell.box("Activ", 0, 0, active_right, width)
-    contacts_y, vias_y = stripes.contacts_y, stripes.vias_y
-    metal1_low, metal1_high = stripes.metal1_low, stripes.metal1_high
-    via_low, via_high = vias_y[0], vias_y[-1] + VIA
-
-    # gate lines, G below the row and GC above it
-    bottom_high = min(-rule("Gat.c") - rule("Gat.b"), metal1_low - rule("M1.b") + rule("Cnt.d"), -rule("Cnt.e") + rule("Cnt.d"))
-    top_low = max(width + rule("Gat.c") + rule("Gat.b"), metal1_high + rule("M1.b") - rule("Cnt.d"),
-                  width + rule("Cnt.e") - rule("Cnt.d"))
-    first = {kind_name: kinds.index(kind_name) for kind_name in ("G", "GC")}
-    last = {kind_name: gates - 1 - kinds[::-1].index(kind_name) for kind_name in ("G", "GC")}
-    poly_bars = {"G": (bottom_high - POLY_BAR, bottom_high), "GC": (top_low, top_low + POLY_BAR)}
-    gate_lines = {}
-    for kind_name, (low, high) in poly_bars.items():
-        left, right = gate_left(first[kind_name]), gate_left(last[kind_name]) + gate
-        cell.box("GatPoly", left, low, right, high)
-        cuts = contact_row(cell, left + rule("Cnt.d"), low, right - rule("Cnt.d"), high)
-        line_left, line_right = cuts[0].left - rule("M1.c1"), cuts[-1].right + rule("M1.c1")
-        if kind_name == "G":
-            gate_lines[kind_name] = cell.box("Metal1", line_left, cuts[0].top - GATE_LINE, line_right, cuts[0].top)
-        else:
-            gate_lines[kind_name] = cell.box("Metal1", line_left, cuts[0].bottom, line_right, cuts[0].bottom + GATE_LINE)
-    for index, kind_name in enumerate(kinds):
-        if kind_name == "G":
-            cell.box("GatPoly", gate_left(index), poly_bars["G"][0], gate_left(index) + gate, width + rule("Gat.c"))
-        elif kind_name == "GC":
-            cell.box("GatPoly", gate_left(index), -rule("Gat.c"), gate_left(index) + gate, poly_bars["GC"][1])
-
-    # dummies, tied to the outermost source stripe at each end
-    ends = [(range(0, dummies), column_centre(0)), (range(gates - dummies, gates), column_centre(gates))]
-    tie_dummies(cell, ends, gate_left, gate, poly_bars["GC"], metal1_low)
+    gate_lines = row.draw_gates(cell)
 
     # Kelvin and sense lines in Metal3, over the row where it is tall enough
     sense_ma = current_ma / ratio
-    islands = [column_centre(index) for index, role in enumerate(roles) if role == "SD"]
-    centre = active_right // 2
+    islands = [column_centre(index) for index in row.columns("SD")]
+    centre = row.active_right // 2
     # the sense drain line may drop no more at the sense current than the drain strap at the main current
     reach = 0.0
     for point in islands:
@@ -202,30 +152,19 @@ def power_array(name, device, nf, w, l, current_ma, ratio=100, places=4, dummies
         reach = max(reach, path)
     sense_line = max(width_for(sense_ma, "Metal3", KELVIN),
                      grid_up(math.ceil(tech.SHEET_OHM["Metal3"] * reach / (ratio * wiring_ohm * sense_ma))))
-    line_widths = {"SD": sense_line, "SX": KELVIN, "X": KELVIN}
-    space = metal_space("Metal3", max(line_widths.values()))
-    stack_height = sum(line_widths.values()) + 2 * space
-    top_of_lines = grid_down((via_low + via_high + stack_height) // 2)
-    lines = {}
-    for role, line_width in line_widths.items():
-        lines[role] = (top_of_lines - line_width, top_of_lines)
-        top_of_lines -= line_width + space
-
-    # column extents in Metal2, stubs reaching their lines
-    metal2_width = max(rule("M2.a"), width_for(column_ma, "Metal2", rule("M2.a")))
-    metal2_width += metal2_width % (2 * tech.GRID)
-    column_low, column_high = via_low - rule("M2.c1"), via_high + rule("M2.c1")
-    for low, high in lines.values():
-        column_low = min(column_low, low - rule("M2.c1"))
-        column_high = max(column_high, high + rule("M2.c1"))
+    lines = row.place_lines({"SD": sense_line, "SX": KELVIN, "X": KELVIN})
+    via_low, via_high = row.via_low, row.via_high
 
     # straps, sized for the share of current in each layer and for the wiring resistance
+    metal2_width = max(rule("M2.a"), width_for(column_ma, "Metal2", rule("M2.a")))
+    metal2_width += metal2_width % (2 * tech.GRID)
     gap = rule("M2.f")
-    source_high = min(column_low, gate_lines["G"].bottom) - gap
-    drain_low = max(column_high, gate_lines["GC"].top) + gap
-    columns = {role: [index for index, name in enumerate(roles) if name == role] for role in ("S", "D")}
-    wiring = Wiring(row=active_right, columns=len(columns["D"]), contacts=len(contacts_y), vias=len(vias_y), width=width,
-                    lead=max(via_high - source_high, drain_low - via_low), lead_width=metal2_width)
+    source_high = min(row.column_low, gate_lines["G"].bottom) - gap
+    drain_low = max(row.column_high, gate_lines["GC"].top) + gap
+    columns = {role: row.columns(role) for role in ("S", "D")}
+    wiring = Wiring(row=row.active_right, columns=len(columns["D"]), contacts=len(stripes.contacts_y),
+                    vias=len(stripes.vias_y), width=width, lead=max(via_high - source_high, drain_low - via_low),
+                    lead_width=metal2_width)
     # each half of a strap carries half the current to its middle
     narrowest = max([rule("TM1.a")] + [width_for(share * current_ma / 2, layer, 0) for layer, share in strap_shares().items()])
     if narrowest > SLIT_FREE:
@@ -261,30 +200,10 @@ def power_array(name, device, nf, w, l, current_ma, ratio=100, places=4, dummies
             for y in vias_in(low, high, TOP_VIA, rule("TV1.b"), rule("TV1.d")):
                 cell.box("TopVia1", x - TOP_VIA // 2, y, x + TOP_VIA // 2, y + TOP_VIA)
 
-    # source, drain and middle stripes
-    half = metal2_width // 2
-    for index, role in enumerate(roles):
-        x = column_centre(index)
-        stripes.draw(cell, x)
-        if role == "S":
-            cell.box("Metal2", x - half, straps["S"][0], x + half, column_high)
-        elif role == "D":
-            cell.box("Metal2", x - half, column_low, x + half, straps["D"][1])
-        else:
-            cell.box("Metal2", x - half, column_low, x + half, column_high)
-            low, high = lines[role]
-            for y in vias_in(low, high, VIA, rule("V2.b"), rule("M3.c")):
-                cell.box("Via2", x - VIA // 2, y, x + VIA // 2, y + VIA)
-    for role, (low, high) in lines.items():
-        xs = [column_centre(index) for index, name in enumerate(roles) if name == role]
-        pins[role] = cell.box("Metal3", xs[0] - VIA // 2 - rule("M3.c1"), low, xs[-1] + VIA // 2 + rule("M3.c1"), high)
-
-    # implants and wells
-    outline = cell.region("Activ").bbox()
-    if kind.polarity == "p":
-        gate_space = rule("pSD.i1") if kind.thick else rule("pSD.i")
-        cell.box("pSD", -rule("pSD.c"), -gate_space, active_right + rule("pSD.c"), width + gate_space)
-    well_and_oxide(cell, kind, outline)
+    # source, drain and middle stripes, and the lines
+    row.draw_stripes(cell, straps, metal2_width)
+    pins.update(row.draw_lines(cell))
+    outline = row.draw_wells(cell)
 
     for role in ("D", "S"):
         cell.add_pin(role, "signal", "TopMetal1", pins[role])

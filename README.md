@@ -15,7 +15,7 @@ python3 -m pip install -e '.[test]'
 | Command | Does |
 |---|---|
 | `make` | builds every layout and netlist from source into `build/` |
-| `make check` | runs the tests (`make test`), the guard-ring check (`make guard`), `signoff run` on each CI configuration (`make signoff`), which prints `signoff/pending`, and the wiring check of the power arrays (`make wiring`) |
+| `make check` | runs the tests (`make test`), the guard-ring check (`make guard`), `signoff run` on each CI configuration (`make signoff`), which prints `signoff/pending`, the wiring check of the power arrays (`make wiring`) and the mismatch check of the pairs (`make mismatch`) |
 
 `.ci/run` installs the package, runs `make` and `make check`, and prints the wall time of each step.
 
@@ -34,6 +34,8 @@ A pin file has one line per port, in port order: name, role (`signal`, `supply` 
 | `finger_array` | `name`, `device` (`sg13_hv_nmos`, `sg13_hv_pmos`, `sg13_lv_nmos`, `sg13_lv_pmos`), `nf` fingers, finger width `w` (0.3 to 10 um), length `l` (0.45, 0.4 or 0.13 um and up), `dummies` per end, `gate_ends` (1 or 2), `bulk` (`True` for a tap row), `current_ma` rating | D G S B |
 | `guard_ring` | `child` cell, `tap` (`p` in substrate, `n` in NWell), `net` (default `B`), ring `width` (0.3 to 12.16 um), extra `space` | the child's ports and `net` |
 | `power_array` | `name`, `device`, `nf` main fingers (even), `w`, `l`, `current_ma` rating, sense `ratio` (default 100), sense `places` (4 or more), `dummies` per end (1 or more), `wiring_ohm` (default 0.25) | D G GC S B X SD SX |
+| `cc_pair` | `name`, `device`, `n` units of each device, finger `w`, `l`, `rows` (1 or 2), `dummies` per row end (1 or more), tail `current_ma` | DA DB GA GB S B |
+| `cascode_mirror` | `name`, `device`, finger `w`, `l`, output `ratio` (a whole number), reference `units`, `dummies` per end (1 or more), output `current_ma` | IN OUT CASB S B |
 
 A finger array alternates source and drain stripes from a source at the left. The gates are strapped in poly and Metal1 at the top (`G`), and also at the bottom when `gate_ends` is 2. Every source and drain stripe is contacted along its length and carried up to Metal2 by a column of vias. The drain stripes meet in a Metal2 bus above the device (`D`) and the source stripes in one below it (`S`). Dummy fingers are tied to the source through a poly strap of their own. When the finger count is odd, the first dummy at the right end lies between the last drain and a source stripe, so the netlist carries it as an off device. With `bulk`, a tap row below the device carries `B` in Metal1. Without it, `B` is the substrate or the NWell, and the cell can only be placed inside a guard ring or a parent that ties it.
 
@@ -61,7 +63,31 @@ A minimum array of 0.3 um fingers has one contact and one via per stripe, which 
 
 Bad parameters are refused with the parameter named: an odd `nf`, a `ratio` that does not divide `nf`, a sense finger count that does not fill the places evenly in pairs, an odd number of places that cannot lie symmetric about the centre, and a rating over what the stripes, the strap vias or the sense drain vias carry.
 
-The common-centroid pair, cascode mirror, rppd and cap_cmim unit arrays are not built yet. Their rows stand in `signoff/pending`.
+The main devices of a power array and its sense devices are drawn by `timpa.primitives.stack.Stack`, a row of cascoded finger pairs that the cascode mirror shares.
+
+### Common-centroid pair
+
+A pair is two devices, A and B, of `n` units each. A unit is two fingers of width `w` about one drain stripe, and neighbouring units share their source stripe, so a device is `2 n` fingers wide. One row reads ABBA, repeated, and two rows read ABBA over BAAB, so each device has its centroid at the middle of every row. `n` must be even for one row and a multiple of 4 for two.
+
+A row is its own image turned through 180 degrees with A and B exchanged. The gates of each A unit are joined by a poly bar above the row and those of each B unit by one below it, each bar with the same contacts. GA and GB are Metal1 lines of one length over the bars, DA and DB Metal2 lines above and below the row, reached by a Metal2 stub from each drain stripe, and S is a Metal3 line along the middle of the row as tall as the via column. The dummies at the left end are tied to S below the row and those at the right end above it. In two rows the lower row is placed under the upper one, and the A lines of the two rows are joined by Metal4 past the left end, the B lines past the right end, each by the same via stack, and the S lines by Metal3 at both ends. `tests/test_pair.py` traces every net through the drawn layers of each pair instance and holds DA to DB and GA to GB in area and shape count on every layer.
+
+The pins are on the upper row's lines. S sits in the middle of its line, so the ABBA units lie symmetric about the point where the tail current enters. The cell has no ring of its own.
+
+### Cascode mirror
+
+A cascode mirror is a reference device (from S to XR) under its cascode (from XR to IN) and an output device (from S to XO) under its cascode (from XO to OUT), all on one diffusion in a guard ring. Every unit is a finger pair that reads S G X GC D GC X G S, as in the power array, with XR and IN for X and D in a reference unit and XO and OUT in an output unit. The reference has `units` units and the output `units` times `ratio`. The units are placed as a mirror image about the centre of the row, the reference units spread evenly among the output units from the centre outward, so a reference of odd unit count needs an even ratio. A dummy tied to S at each end gives every unit a gate on each side.
+
+| Net | Drawn as |
+|---|---|
+| IN, OUT | Metal3 lines over the row; IN is the lowest, and a Metal3 jumper past the left end joins it to the gate line through Via2 and Via1 |
+| XR, XO | minimum-width Metal3 lines over the row joining the middle stripes of each device |
+| CASB | the cascode gate line in Metal1 above the row |
+| S | a Metal2 strap below the gate line |
+| B | the ring |
+
+The main gates are joined to IN, so the reference cascode's drain sets the gate voltage and CASB must hold both main devices in saturation. The stripes, lines and strap are sized for `current_ma` at the output. Bad parameters are refused with the parameter named: a ratio that is not a whole number, a reference and output that cannot lie symmetric, and a current over what the stripes carry.
+
+The rppd and cap_cmim unit arrays are not built yet. Their rows stand in `signoff/pending`.
 
 ## Test instances
 
@@ -95,32 +121,66 @@ The power arrays are listed apart. Each sits inside a guard ring 0.3 um wide, a 
 
 The last two are the output devices of `linamp` with their cascodes (MP with MPC, MN with MNC). Their sense places hold the 51st, 152nd, 253rd and 354th finger pairs of 404. The two minimum arrays are the smallest that the generator accepts at its default places and dummies.
 
-## Layout checks
+The pairs and mirrors each sit inside a guard ring 0.3 um wide, a p ring for NMOS and an n ring for PMOS. All are thick-oxide devices. A pair unit is two fingers, a mirror unit two main fingers under two cascode fingers.
 
-Two checks of the project's own stand beside the sign-off.
+| Cell | Device | Units | Finger w / l (um) | Device size | Nominal current |
+|---|---|---|---|---|---|
+| `nhv_pair_min`, `phv_pair_min` | HV NMOS, PMOS | 2 of each, ABBA | 0.3 / minimum | 1.2 um wide | 1.2 uA tail |
+| `nhv_pair_linamp`, `phv_pair_linamp` | HV NMOS, PMOS | 4 of each, ABBA over BAAB | 5 / 1 | 40 / 1 um, 40 um2 | 40 uA tail |
+| `nhv_mirror_min`, `phv_mirror_min` | HV NMOS, PMOS | 1 reference, 2 output | 0.3 / minimum | reference 0.6 um wide | 5 uA in, 1:2 |
+| `nhv_mirror_1to1`, `phv_mirror_1to1` | HV NMOS, PMOS | 2 reference, 2 output | 1 / 2 | reference 4 / 2 um | 10 uA in, 1:1 |
+| `nhv_mirror_1to4`, `phv_mirror_1to4` | HV NMOS, PMOS | 1 reference, 4 output | 2 / 2 | reference 4 / 2 um | 10 uA in, 1:4 |
+
+The two linamp pairs are the input pairs of the error amplifier at 40 um2 a device, the area that the offset budget takes. The 1:1 and 1:4 mirrors are the bias mirrors at 10 uA, with the reference at the same size and current in both. The minimum mirror is the smallest that the generator accepts, since a single reference unit needs an even ratio.
+
+## Own checks
+
+Three checks of the project's own stand beside the sign-off.
 
 `python3 -m timpa.checks.guard designs/guarded.toml` reads the cells that must be guarded from `designs/guarded.toml`, which is kept apart from every generator, and their GDS from the path pattern given there. For each cell it finds a closed ring of tap diffusion of the listed type around all of its devices (p+ in substrate around NMOS, n+ in NWell around PMOS), with a contact on the ring and under Metal1 at least every 2 um. It prints one line for each problem, naming the cell, and exits non-zero when a ring is missing, open or uncontacted, when the devices do not suit the ring, when a listed cell or its GDS is missing, or when the list or a GDS cannot be read. `make guard` runs it on the built instances. Extraction does not see a missing ring, so the guard-ring fault of `signoff/primitives.toml` runs this check.
 
 `python3 -m timpa.checks.wiring NETLIST NET GATE...` reads an extracted netlist, takes the resistors within NET and the nodes where a device gated by one of the GATE nets has its source or drain on NET, and solves that network in ngspice with 1 A spread evenly over those nodes and the port held at 0 V. It prints the worst node voltage as `wiring_ohm`. It fails on a line it cannot read, a resistor from NET to another net, device nodes that no resistor joins to the port, or an ngspice error. `make wiring`, run by `make check` after the sign-off, applies it to the S and D pins of every power array in the netlists that signoff extracted, and fails when either is over the array's wiring bound. Those netlists carry the typical resistances of the kit's Magic rules at every corner, so this check reads the wiring at typical values, while the generator sizes it at the high-resistance corner. In the CI run of 2026-12-20 the linamp arrays measured 0.198 ohm (PMOS) and 0.210 ohm (NMOS) on both pins, and the generator's own figure at typical values lies within 3.1 % of both.
 
+`python3 -m timpa.checks.mismatch DECK RUNS NETLISTS` holds the pairs' offsets under mismatch to a hand calculation. For each pair that the pair bench DECK instantiates, it reads the signed offset `vos_signed_mv_TAG` of every mismatch sample under RUNS and takes 3 sigma about the mean. By hand, a side's sigma is the kit's threshold mismatch of one device (`sg13g2_hv_nmos_delvto_mm` in the kit's mismatch library, 7 mV um, and 4.5 mV um for the HV PMOS) over the root of a unit's W L, over the root of the side's unit count, which is A_VT over the root of the side's area. The sizes come from the pair's schematic netlist in NETLISTS, and the pair's sigma is the root of the sum of the two sides' squares. The check fails when a pair's 3 sigma over the samples is more than 1.5 times the hand figure or less than the hand figure over 1.5, when there are fewer than 10 samples, and when a log, a figure, a netlist or the kit's parameter is missing or cannot be read. `make mismatch` applies it to the 30 samples of the sign-off's pair_offset_mc row.
+
 ## Benches
 
-The primitive benches are plain ngspice decks in `benches/primitives/`, which signoff runs on the netlists that it extracts from the layouts of `signoff/primitives.toml`. Each deck holds every power array that `designs/primitives/instances.py` builds, with its rating and design ratio as parameters, and prints the worst figure over them. `tests/test_power_benches.py` holds each deck's list of arrays and their ratings to the generator, and each design ratio to the finger counts drawn in the GDS (the stripes of X and of SX under their lines).
+The primitive benches are plain ngspice decks in `benches/primitives/`, which signoff runs on the netlists that it extracts from the layouts of `signoff/primitives.toml`. Each deck holds every instance of its primitive that `designs/primitives/instances.py` builds, with its rating, design ratio or nominal current as parameters, and prints the worst figure over them, signed and unsigned, with each instance's own figure under its tag. `tests/test_power_benches.py` and `tests/test_pair_mirror_benches.py` hold each deck's list of instances and their parameters to the generators, and each power array's design ratio to the finger counts drawn in the GDS (the stripes of X and of SX under their lines). They also run each deck on stand-in cells of known figures, in both orders of a larger and a smaller figure, to hold the choice of the worst. A figure that a deck cannot measure (a pair with no balance in its sweep, an array that never reaches its current) is reported by name, and the worst is then not printed, so the row fails.
 
 | Bench | Figures | Method | Cost per run |
 |---|---|---|---|
 | `sense` | `ratio_err_pct`, the worst array's `ratio_dev_pct` (signed) and each array's `ratio_dev_pct_TAG` | D and SD held at `vd` (default VDD / 2), S and the ring at the source rail, GC at the far rail. The gate drive of every array is swept together from 0 to VDD in steps of 2 %, and each array's ratio is read where its main current crosses `load` times its rating, interpolated on the logarithm of the current. The error is the design ratio times the SD current against the D current. | 1.1 core-minutes (68 s on average, 91 s at most), 55 core-minutes for its 18 corner runs and 30 samples |
 | `powerdrive` | `i_pct`, the least over the arrays | 0.5 V from S to D at the pins, SD with D, GC at the far rail, and the main gate 0.3 V from the far rail, so that the gate-source voltage is VDD - 0.3 V. The D current as a percentage of the rating. | 0.6 core-minutes (34 s on average), 5 core-minutes for its 9 corner runs |
+| `pair` | `vos_mv`, the worst pair's `vos_signed_mv` and each pair's `vos_signed_mv_TAG` | An ideal tail current source at S (1 uA per um of device width), DA and DB held at VDD - 0.8 V (NMOS) or 0.8 V (PMOS), the inputs about VDD / 2. The input difference GA - GB is swept from -200 to 200 mV in 1 mV steps, and the offset is read where the drain currents cross. | 1.3 s, about 1 core-minute for its 9 corner runs and 30 samples |
+| `mirror` | `ratio_err_pct`, the worst mirror's `ratio_dev_pct` and each mirror's `ratio_dev_pct_TAG` | The nominal input current into IN (out of IN for PMOS), CASB held `vcas` (0.5 V) beyond IN, OUT held at 1.65 V. The OUT current against the design ratio times the input current. | 0.8 s, 7 core-seconds for its 9 corner runs |
 
 The power_drive row of the limits reads "main gate 0.3 V from its source rail". Taken literally that is a gate-source voltage of 0.3 V, at which no array conducts. The bench drives the gate to 0.3 V from the far rail instead, as a driver does at full current, which is the case that the design review worked (finding 4).
 
-Much of a run on the extracted arrays is spent expanding the kit's device subcircuits and ordering the matrix of each new analysis, which is why the sense bench reads every array from one sweep. The costs and the figures below come from one run, `signoff run signoff/primitives.toml --only spec` on 2026-12-20, on an 8-core machine with 8 runs at a time, and every figure is taken on the extracted netlists.
+The mirror bench holds CASB a fixed step beyond IN. At 0.5 V the reference device of `nhv_mirror_min` has 0.42 V across it at tt. On the schematic at ff and 125 C, steps of 0.25, 0.5, 0.7 and 0.9 V all keep the bias mirrors under 0.8 %, and 0.5 V gives `nhv_mirror_min` its least error of the four (2.0 %, against 2.4 % to 4.6 %).
+
+Much of a run on the extracted arrays is spent expanding the kit's device subcircuits and ordering the matrix of each new analysis, which is why the sense bench reads every array from one sweep. The sense and powerdrive costs come from one run, `signoff run signoff/primitives.toml --only spec` on 2026-12-20, on an 8-core machine with 8 runs at a time. The pair and mirror costs are single ngspice runs of the decks that the whole run below left, at ss and 125 C and at one mismatch sample. The figures come from the whole run, `signoff run signoff/primitives.toml` on 2026-12-20, and every figure is taken on the extracted netlists.
 
 | Row | Worst figure | Where | Limit |
 |---|---|---|---|
 | sense_ratio | 0.239 % | ff, -40 C, load 1.0 | at most 2 % |
 | power_drive | 180.7 % | ss, 125 C | at least 100 % |
+| pair_offset | 0.0042 mV | ss, 125 C | at most 0.5 mV |
+| mirror_ratio | 2.06 %, not met | ff, 125 C | at most 1 % |
 | sense_ratio_mc (stretch) | 85.7 %, 3 sigma of 30 samples, not met | tt, 27 C, load 0.02 | at most 10 % |
+| pair_offset_mc (stretch) | 48.1 mV, 3 sigma of 30 samples, not met | tt, 27 C | at most 5 mV |
+
+The mirror row is missed by the two minimum mirrors alone, `nhv_mirror_min` at 2.06 % and `phv_mirror_min` at 1.05 %, both at ff and 125 C. Their cascodes are 0.45 and 0.4 um long, and on the schematic at tt the output cascode's source XO rises about 30 mV for each volt on OUT, which moves the output current by 1.6 % at 1.65 V. Over the same runs the bias mirrors give at most 0.17 % (`nhv_mirror_1to1`), 0.11 % (`nhv_mirror_1to4`), 0.07 % (`phv_mirror_1to1`) and 0.06 % (`phv_mirror_1to4`). The row stands in `signoff/pending` with that reason.
+
+The symmetric pairs show offsets of a few microvolts, the residue of the extracted wiring, and the largest is 0.0042 mV (`phv_pair_min`). The pair_offset_mc stretch row takes the worst pair in each sample, which is a minimum pair. Each pair's own 3 sigma over the same 30 samples, against the hand calculation of `timpa.checks.mismatch`:
+
+| Pair | 3 sigma, 30 samples | By hand | Ratio |
+|---|---|---|---|
+| `nhv_pair_min` | 43.6 mV | 40.4 mV | 1.08 |
+| `phv_pair_min` | 25.7 mV | 27.6 mV | 0.93 |
+| `nhv_pair_linamp` | 3.82 mV | 4.70 mV | 0.81 |
+| `phv_pair_linamp` | 3.01 mV | 3.02 mV | 1.00 |
+
+The linamp pairs meet the stretch bound of 5 mV by themselves, and the NMOS pair's 1.57 mV sigma by hand sits within the 5 mV sigma of the offset budget.
 
 The stretch row takes the worst array in each sample, which in every one of the 30 samples was a minimum array. Eight fingers of 0.3 um at 2 % of their rating work in weak inversion, where their threshold mismatch moves the ratio by tens of percent. The `linamp` arrays, read from the same 30 samples, give a 3 sigma of 3.9 % (`phv_array_100ma`, mean 0.06 %) and 7.0 % (`nhv_array_100ma`, mean 0.13 %). On the schematic netlists the same bench gives at most 0.010 % over every corner, temperature and load (`signoff sim signoff/primitives.toml sense --schematic`, and `tests/test_power_benches.py` at tt), against 0.239 % extracted, so the extracted figure carries the wiring and the drawn ratio, and a wrong ratio or swapped drain pins would show as an error of 50 % or more in both.
 
