@@ -101,3 +101,10 @@ def test_a_and_b_are_routed_alike(written, name):
         assert nets[a]["Metal1"][0] > 0
     # one drain island for each unit
     assert nets["DA"]["diffusion"][1] == (2 if name.endswith("_min") else 4)
+
+
+def test_instances_record_their_rows(written):
+    _, cells = written
+    orders = {cell.name: cell.child.pair["orders"] for cell in cells if cell.name in PAIRS}
+    assert orders == {"nhv_pair_min": ["ABBA"], "phv_pair_min": ["ABBA"],
+                      "nhv_pair_linamp": ["ABBA", "BAAB"], "phv_pair_linamp": ["ABBA", "BAAB"]}
