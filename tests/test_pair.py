@@ -39,6 +39,9 @@ def test_bad_device_and_sizes():
     fails("w", "under the sg13_hv_nmos minimum", w=0.2)
     fails("l", "under the sg13_hv_nmos minimum", l=0.4)
     fails("current_ma", "0 mA or more", current_ma=-1)
+    # each of the four units carries a quarter of the tail on a 1 um stripe, whose two vias take 0.42 mA
+    cc_pair(**(SMALL | dict(current_ma=1.68)))
+    fails("current_ma", "over the 1.68 mA that the vias carry", current_ma=1.69)
     fails("dummies", "minimum of 1", dummies=0)
 
 

@@ -87,6 +87,18 @@ class Stripes:
         for y in self.vias_y:
             cell.box("Via1", x - VIA // 2, y, x + VIA // 2, y + VIA)
 
+    def hold(self, current_ma, share):
+        """Refuse current_ma when the share of it that one stripe carries is over what the stripe carries."""
+        limits = self.limits_ma()
+        least = min(limits, key=limits.get)
+        if current_ma * share > limits[least] + 1e-9:
+            raise ParameterError("current_ma", f"{current_ma} mA is over the {limits[least] / share:g} mA that the {least} carry")
+
+    def metal2_for(self, column_ma):
+        """Width of a stripe's Metal2 for the current it carries, even in grid steps so that it centres on the grid."""
+        width = max(rule("M2.a"), width_for(column_ma, "Metal2", rule("M2.a")))
+        return width + width % (2 * tech.GRID)
+
     def metal2_most(self):
         """Widest Metal2 stripe on the finger pitch, in nm."""
         wide = grid_down(self.pitch - rule("M2.e"))
@@ -269,15 +281,10 @@ def finger_array(name, device, nf, w, l, dummies=0, gate_ends=1, bulk=True, curr
         return "S" if (index - dummies) % 2 == 0 else "D"
 
     column_ma = current_ma * min(2, nf) / nf
-    limits = stripes.limits_ma()
-    least = min(limits, key=limits.get)
-    if column_ma > limits[least] + 1e-9:
-        most = limits[least] * nf / min(2, nf)
-        raise ParameterError("current_ma", f"{current_ma} mA is over the {most:g} mA that the {least} carry")
+    stripes.hold(current_ma, min(2, nf) / nf)
     contacts_y, vias_y = stripes.contacts_y, stripes.vias_y
     metal1_low, metal1_high = stripes.metal1_low, stripes.metal1_high
-    metal2_width = max(rule("M2.a"), width_for(column_ma, "Metal2", rule("M2.a")))
-    metal2_width += metal2_width % (2 * tech.GRID)
+    metal2_width = stripes.metal2_for(column_ma)
     bus = Bus(current_ma, 2 * pitch)
 
     cell = Cell(name, ["D", "G", "S", "B"])

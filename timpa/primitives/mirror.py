@@ -1,4 +1,3 @@
-from timpa import tech
 from timpa.cell import Cell, ParameterError, um
 from timpa.primitives.draw import pad_side, width_for
 from timpa.primitives.finger import VIA, count, current, finger_sizes
@@ -41,13 +40,8 @@ def cascode_mirror(name, device, w, l, ratio, units=1, dummies=1, current_ma=0.1
     order = mirror_order(units, ratio)
 
     row = Stack(kind, width, gate, order, {"out": ("XO", "OUT"), "ref": ("XR", "IN")}, dummies)
-    stripes = row.stripes
     unit_ma = current_ma / (units * ratio)
-    limits = stripes.limits_ma()
-    least = min(limits, key=limits.get)
-    if unit_ma > limits[least] + 1e-9:
-        raise ParameterError("current_ma", f"{current_ma} mA is over the {limits[least] * units * ratio:g} mA "
-                                           f"that the {least} carry")
+    row.stripes.hold(current_ma, 1 / (units * ratio))
     tap = "n" if kind.polarity == "p" else "p"
     core = Cell(f"{name}_core", ["IN", "OUT", "CASB", "S", "B"])
     gate_lines = row.draw_gates(core)
@@ -56,8 +50,7 @@ def cascode_mirror(name, device, w, l, ratio, units=1, dummies=1, current_ma=0.1
     line = width_for(current_ma, "Metal3", rule("M3.a"))
     kelvin = rule("M3.a")
     row.place_lines({"OUT": line, "XO": kelvin, "XR": kelvin, "IN": line})
-    metal2_width = max(rule("M2.a"), width_for(unit_ma, "Metal2", rule("M2.a")))
-    metal2_width += metal2_width % (2 * tech.GRID)
+    metal2_width = row.stripes.metal2_for(unit_ma)
 
     # source strap in Metal2 below the gate line
     total_ma = current_ma * (1 + 1 / ratio)

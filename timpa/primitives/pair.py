@@ -1,8 +1,9 @@
 from timpa import tech
 from timpa.cell import Cell, ParameterError, um
-from timpa.primitives.draw import contact_row, metal_space, pad_side, spread, width_for
+from timpa.primitives.draw import contact_row, metal_space, pad_side, width_for
 from timpa.primitives.finger import CONT, POLY_BAR, STRIPE, VIA, Stripes, count, current, finger_sizes, row_implant, \
     tie_dummies, well_and_oxide
+from timpa.primitives.stack import vias_in
 from timpa.tech import grid_down, rule
 
 PORTS = ["DA", "DB", "GA", "GB", "S", "B"]
@@ -21,7 +22,7 @@ def pair_order(n, rows):
     return ["ABBA" * repeats, "BAAB" * repeats][:rows]
 
 
-def pair_row(name, kind, device, width, gate, order, dummies, current_ma):
+def pair_row(name, kind, device, width, gate, order, dummies, current_ma, unit_ma):
     """One row of a pair, its units in the given order.
 
     A unit is two fingers about one drain stripe, and neighbouring units share
@@ -29,7 +30,8 @@ def pair_row(name, kind, device, width, gate, order, dummies, current_ma):
     and B exchanged: A gates are contacted above the row and B gates below it,
     the DA line lies above and the DB line below, and S runs in Metal3 along
     the middle. The dummies at the left end are tied below the row and those at
-    the right end above it. Returns the cell and its lines by net.
+    the right end above it. current_ma is the tail current and unit_ma a unit's
+    share of it. Returns the cell and its lines by net.
     """
     stripes = Stripes(width, gate)
     pitch = stripes.pitch
@@ -87,8 +89,7 @@ def pair_row(name, kind, device, width, gate, order, dummies, current_ma):
     source_low = (width - source) // 2
     column_low = min(via_low, source_low) - rule("M2.c1")
     column_high = max(via_high, source_low + source) + rule("M2.c1")
-    metal2_width = max(rule("M2.a"), width_for(current_ma / (2 * len(order)), "Metal2", rule("M2.a")))
-    metal2_width += metal2_width % (2 * tech.GRID)
+    metal2_width = stripes.metal2_for(unit_ma)
     column_low = min(column_low, width - column_high, grid_down((width - -(-rule("M2.d") // metal2_width)) // 2))
     column_high = width - column_low
 
@@ -110,7 +111,7 @@ def pair_row(name, kind, device, width, gate, order, dummies, current_ma):
         unit = (index - dummies - 1) // 2
         if index <= dummies or index >= gates - dummies or (index - dummies) % 2 == 0:
             cell.box("Metal2", x - half, column_low, x + half, column_high)
-            for y in spread_in(source_low, source_low + source):
+            for y in vias_in(source_low, source_low + source, VIA, rule("V2.b"), rule("M3.c")):
                 cell.box("Via2", x - VIA // 2, y, x + VIA // 2, y + VIA)
         elif order[unit] == "A":
             cell.box("Metal2", x - half, column_low, x + half, lines["DA"][3])
@@ -134,11 +135,6 @@ def pair_row(name, kind, device, width, gate, order, dummies, current_ma):
     return cell, boxes
 
 
-def spread_in(low, high):
-    """Via2 starts along a Metal3 line from low to high."""
-    return spread(low + rule("M3.c"), high - rule("M3.c"), VIA, VIA + rule("V2.b"))
-
-
 def cc_pair(name, device, n, w, l, rows=1, dummies=1, current_ma=0.1):
     """A common-centroid pair of two devices, A and B, of n units each.
 
@@ -151,13 +147,16 @@ def cc_pair(name, device, n, w, l, rows=1, dummies=1, current_ma=0.1):
     orders = pair_order(n, rows)
     dummies = count("dummies", dummies, 1)
     current(current_ma)
+    # each device carries half the tail, a unit its share of that on its own drain stripe
+    unit_ma = current_ma / (2 * n)
+    Stripes(width, gate).hold(current_ma, 1 / (2 * n))
     if rows == 1:
-        cell, _ = pair_row(name, kind, device, width, gate, orders[0], dummies, current_ma)
+        cell, _ = pair_row(name, kind, device, width, gate, orders[0], dummies, current_ma, unit_ma)
         cell.pair = dict(orders=orders)
         return cell
 
-    top, boxes = pair_row(f"{name}_upper", kind, device, width, gate, orders[0], dummies, current_ma)
-    bottom, _ = pair_row(f"{name}_lower", kind, device, width, gate, orders[1], dummies, current_ma)
+    top, boxes = pair_row(f"{name}_upper", kind, device, width, gate, orders[0], dummies, current_ma, unit_ma)
+    bottom, _ = pair_row(f"{name}_lower", kind, device, width, gate, orders[1], dummies, current_ma, unit_ma)
     extent = top.cell.bbox()
     cell = Cell(name, PORTS)
     cell.place(top, 0, 0, PORTS, name="upper")

@@ -131,10 +131,7 @@ def power_array(name, device, nf, w, l, current_ma, ratio=100, places=4, dummies
     # current of a source or drain stripe between two fingers
     finger_ma = current_ma / nf
     column_ma = 2 * finger_ma
-    limits = stripes.limits_ma()
-    least = min(limits, key=limits.get)
-    if column_ma > limits[least] + 1e-9:
-        raise ParameterError("current_ma", f"{current_ma} mA is over the {limits[least] * nf / 2:g} mA that the {least} carry")
+    stripes.hold(current_ma, 2 / nf)
 
     cell = Cell(name, ["D", "G", "GC", "S", "B", "X", "SD", "SX"])
     gate_lines = row.draw_gates(cell)
@@ -156,8 +153,7 @@ def power_array(name, device, nf, w, l, current_ma, ratio=100, places=4, dummies
     via_low, via_high = row.via_low, row.via_high
 
     # straps, sized for the share of current in each layer and for the wiring resistance
-    metal2_width = max(rule("M2.a"), width_for(column_ma, "Metal2", rule("M2.a")))
-    metal2_width += metal2_width % (2 * tech.GRID)
+    metal2_width = stripes.metal2_for(column_ma)
     gap = rule("M2.f")
     source_high = min(row.column_low, gate_lines["G"].bottom) - gap
     drain_low = max(row.column_high, gate_lines["GC"].top) + gap

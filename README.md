@@ -67,7 +67,7 @@ The main devices of a power array and its sense devices are drawn by `timpa.prim
 
 ### Common-centroid pair
 
-A pair is two devices, A and B, of `n` units each. A unit is two fingers of width `w` about one drain stripe, and neighbouring units share their source stripe, so a device is `2 n` fingers wide. One row reads ABBA, repeated, and two rows read ABBA over BAAB, so each device has its centroid at the middle of every row. `n` must be even for one row and a multiple of 4 for two.
+A pair is two devices, A and B, of `n` units each. A unit is two fingers of width `w` about one drain stripe, and neighbouring units share their source stripe, so a device is `2 n` fingers wide. One row reads ABBA, repeated, and two rows read ABBA over BAAB, so each device has its centroid at the middle of every row. `n` must be even for one row and a multiple of 4 for two. A tail current is refused when a unit's share of it, the tail over `2 n`, is over what the unit's stripes carry.
 
 A row is its own image turned through 180 degrees with A and B exchanged. The gates of each A unit are joined by a poly bar above the row and those of each B unit by one below it, each bar with the same contacts. GA and GB are Metal1 lines of one length over the bars, DA and DB Metal2 lines above and below the row, reached by a Metal2 stub from each drain stripe, and S is a Metal3 line along the middle of the row as tall as the via column. The dummies at the left end are tied to S below the row and those at the right end above it. In two rows the lower row is placed under the upper one, and the A lines of the two rows are joined by Metal4 past the left end, the B lines past the right end, each by the same via stack, and the S lines by Metal3 at both ends. `tests/test_pair.py` traces every net through the drawn layers of each pair instance and holds DA to DB and GA to GB in area and shape count on every layer.
 
