@@ -6,7 +6,7 @@ from timpa.primitives.draw import metal_space, spread, spread_within, width_for
 @pytest.mark.parametrize("layer, width, space", [
     ("Metal1", 300, 180), ("Metal1", 305, 220), ("Metal1", 10_000, 220), ("Metal1", 10_005, 600),
     ("Metal2", 390, 210), ("Metal2", 395, 240), ("Metal2", 10_000, 240), ("Metal2", 10_005, 600),
-    ("Metal5", 395, 240), ("TopMetal1", 10_005, 600),
+    ("Metal5", 395, 240), ("TopMetal1", 1_640, 1_640), ("TopMetal1", 10_005, 1_640),
 ])
 def test_wide_line_space(layer, width, space):
     assert metal_space(layer, width) == space

@@ -46,6 +46,8 @@ def width_for(current_ma, layer, least):
 
 def metal_space(layer, width):
     """Space beside a line of this width, by the wide-line rules."""
+    if layer == "TopMetal1":
+        return rule("TM1.b")
     prefix = "M" + layer[-1]
     if width > rule(f"{prefix}.f.width"):
         return rule(f"{prefix}.f")
