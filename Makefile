@@ -32,9 +32,14 @@ wiring: signoff
 mismatch: signoff
 	$(PYTHON) -m timpa.checks.mismatch benches/primitives/pair.sp $(BUILD)/signoff/primitives/spec/pair $(BUILD)/primitives
 
-check: test guard signoff wiring mismatch
+# one rppd and one cap_cmim array's sections at tt and 27 C, against the sheet and area figures by hand
+passives: signoff
+	$(PYTHON) -m timpa.checks.passives benches/primitives/rppd.sp $(BUILD)/signoff/primitives/spec/rppd $(BUILD)/primitives rppd_1to4
+	$(PYTHON) -m timpa.checks.passives benches/primitives/cmim.sp $(BUILD)/signoff/primitives/spec/cmim $(BUILD)/primitives cmim_1to2
+
+check: test guard signoff wiring mismatch passives
 
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all test guard signoff wiring mismatch check clean
+.PHONY: all test guard signoff wiring mismatch passives check clean

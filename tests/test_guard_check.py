@@ -8,7 +8,7 @@ import pytest
 from conftest import ROOT
 from timpa import tech
 from timpa.checks.guard import load, main
-from timpa.primitives import finger_array, guard_ring
+from timpa.primitives import finger_array, guard_ring, rppd_array
 
 LIST = ROOT / "designs/guarded.toml"
 FAILED_LIST = "GUARD FAIL: the cell list cannot be used"
@@ -72,6 +72,22 @@ def test_closed_contacted_ring_passes(capsys, folder, name, tap):
     assert run(capsys, listing(folder, (name, tap))) == (0, ["GUARD PASS: 1 cell checked"])
 
 
+def test_ringed_resistors_pass(capsys, tmp_path):
+    rppd_array("resistors", 1, 2, "ABA").write(tmp_path)
+    assert run(capsys, listing(tmp_path, ("resistors", "p"))) == (0, ["GUARD PASS: 1 cell checked"])
+    fails_with(capsys, tmp_path, [("resistors", "n")], "devices are not PMOS or resistors in NWell")
+
+
+def test_resistors_without_ring_or_in_a_well(capsys, tmp_path):
+    cell = rppd_array("resistors", 1, 2, "ABA")
+    cell.write(tmp_path)
+    edit(tmp_path, "resistors", "NWell", lambda region: region + db.Region(cell.ring["inner"]))
+    fails_with(capsys, tmp_path, [("resistors", "p")], "5 of 5 devices are not NMOS or resistors in substrate")
+    cell.write(tmp_path)
+    edit(tmp_path, "resistors", "Activ", lambda region: region - db.Region(cell.ring["outer"]))
+    fails_with(capsys, tmp_path, [("resistors", "p")], "resistors: no p ring around its devices")
+
+
 def test_cell_without_ring(capsys, tmp_path):
     finger_array("tapped", "sg13_hv_nmos", nf=2, w=1.0, l=0.45).write(tmp_path)
     fails_with(capsys, tmp_path, [("tapped", "p")], "tapped: no p ring around its devices")
@@ -116,7 +132,7 @@ def test_contacts_off_metal1_do_not_count(capsys, folder):
     fails_with(capsys, folder, [("nmos_ringed", "p")], "nmos_ringed: p ring is uncontacted")
 
 
-@pytest.mark.parametrize("name, tap, devices", [("nmos_ringed", "n", "PMOS in NWell"), ("pmos_ringed", "p", "NMOS in substrate")])
+@pytest.mark.parametrize("name, tap, devices", [("nmos_ringed", "n", "PMOS or resistors in NWell"), ("pmos_ringed", "p", "NMOS or resistors in substrate")])
 def test_wrong_tap(capsys, folder, name, tap, devices):
     fails_with(capsys, folder, [(name, tap)], f"devices are not {devices}")
     fails_with(capsys, folder, [(name, tap)], f"{name}: no {tap} ring around its devices")

@@ -58,7 +58,11 @@ for polarity, model in (("n", "sg13_hv_nmos"), ("p", "sg13_hv_pmos")):
         nets = (f"{core}/XR IN S B", f"IN CASB {core}/XR B", f"{core}/XO IN S B", f"OUT CASB {core}/XO B")
         EXPECTED[name] = [(model, w * count, l, count, wired) for count, wired in zip((reference, reference, output, output), nets)]
 
-RINGED = [name for name in sorted(EXPECTED) if any(word in name for word in ("_guard", "_ring", "_array", "_pair", "_mirror"))]
+# passive arrays, whose netlists tests/test_passives.py holds
+PASSIVE = ["rppd_min", "rppd_1to4", "cmim_min", "cmim_2p", "cmim_2x4p", "cmim_1to2"]
+EVERY = sorted(EXPECTED) + PASSIVE
+
+RINGED = [name for name in EVERY if any(word in name for word in ("_guard", "_ring", "_array", "_pair", "_mirror", "rppd_"))]
 
 
 def number(text):
@@ -107,7 +111,7 @@ def test_configuration_lists_every_instance(written):
     configuration = tomllib.loads((ROOT / "signoff/primitives.toml").read_text())
     assert sorted(configuration["library"]["cells"]) == sorted(cell.name for cell in cells)
     assert configuration["library"]["parasitics"] == "rc"
-    assert sorted(EXPECTED) == sorted(cell.name for cell in cells)
+    assert sorted(EVERY) == sorted(cell.name for cell in cells)
     assert sorted(RINGED) == sorted(cell.name for cell in cells if hasattr(cell, "ring"))
 
 
@@ -135,7 +139,7 @@ def read_top(folder, name):
     return layout, layout.top_cell()
 
 
-@pytest.mark.parametrize("name", sorted(EXPECTED))
+@pytest.mark.parametrize("name", EVERY)
 def test_pins_are_labelled_on_metal_inside_the_cell(written, name):
     folder, _ = written
     layout, top = read_top(folder, name)
@@ -155,7 +159,7 @@ def test_pins_are_labelled_on_metal_inside_the_cell(written, name):
         assert box.contains(labels[0].trans.disp.to_p()), f"{pin} label lies off its pin"
 
 
-@pytest.mark.parametrize("name", sorted(EXPECTED))
+@pytest.mark.parametrize("name", EVERY)
 def test_everything_is_on_the_grid(written, name):
     folder, _ = written
     layout, top = read_top(folder, name)
@@ -190,7 +194,7 @@ def test_guard_ring_is_closed_and_contacted_on_every_side(written, name):
         assert centres and max(gaps) <= 2000, f"{name} {side}: gaps {gaps}"
 
 
-@pytest.mark.parametrize("name", sorted(EXPECTED))
+@pytest.mark.parametrize("name", EVERY)
 def test_metal_needs_no_slits(written, name):
     folder, _ = written
     layout, top = read_top(folder, name)

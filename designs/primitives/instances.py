@@ -1,6 +1,8 @@
 import sys
 
-from timpa.primitives import cascode_mirror, cc_pair, finger_array, guard_ring, power_array, rating_ma
+from timpa.primitives import cascode_mirror, cc_pair, cmim_array, finger_array, guard_ring, power_array, rating_ma, \
+    rppd_array
+from timpa.primitives.cmim import least_side
 
 # power-stage finger: 100 mA over 800 fingers
 FINGER_MA = 0.125
@@ -8,6 +10,8 @@ FINGER_MA = 0.125
 WIRING_MV = 25
 # output current of each mirror, for 10 uA into the bias mirrors
 MIRROR_MA = {"min": 0.01, "1to1": 0.01, "1to4": 0.04}
+# the smallest square MIM, in um
+CMIM_LEAST = least_side() / 1000
 
 
 def instances():
@@ -67,6 +71,14 @@ def instances():
                                     current_ma=MIRROR_MA["1to1"]))
         cells.append(cascode_mirror(f"{prefix}_mirror_1to4", device, w=2, l=2, ratio=4,
                                     current_ma=MIRROR_MA["1to4"]))
+
+    # passives: the smallest legal arrays, a 1:4 bias divider, Cm1, the two Cm2 and a 1:2 pair of sections
+    cells.append(rppd_array("rppd_min", w=0.5, l=0.5, pattern="ABA", space=0.24))
+    cells.append(rppd_array("rppd_1to4", w=2, l=10, pattern="BBABB"))
+    cells.append(cmim_array("cmim_min", side=CMIM_LEAST, pattern="A"))
+    cells.append(cmim_array("cmim_2p", side=18.2, pattern="AA", rows=2))
+    cells.append(cmim_array("cmim_2x4p", side=25.8, pattern="ABBA", rows=2))
+    cells.append(cmim_array("cmim_1to2", side=10, pattern="BAB", rows=2))
     return cells
 
 

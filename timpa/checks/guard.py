@@ -10,10 +10,10 @@ from timpa.cell import NAME
 
 # most ring length between two contacts, um
 STRETCH = 2.0
-TAPS = {"p": "NMOS in substrate", "n": "PMOS in NWell"}
+TAPS = {"p": "NMOS or resistors in substrate", "n": "PMOS or resistors in NWell"}
 LIST_KEYS = {"layout", "cell"}
 CELL_KEYS = {"name", "tap"}
-LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")
+LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell", "SalBlock")
 
 
 class InputError(Exception):
@@ -99,18 +99,20 @@ def contacted(ring, hole, regions, reach):
 def problems(layout, top, tap):
     regions = flattened(layout, top)
     activ, well, implant = regions["Activ"], regions["NWell"], regions["pSD"]
-    devices = regions["GatPoly"] & activ
+    gates = regions["GatPoly"] & activ
+    resistors = (regions["GatPoly"] & regions["SalBlock"]) - activ
+    devices = gates + resistors
     if devices.is_empty():
-        return ["has no devices (GatPoly over Activ) to guard"]
+        return ["has no devices (GatPoly over Activ, or under SalBlock) to guard"]
 
     # tap diffusion and the devices that it suits
     found = []
     if tap == "p":
         taps = (activ & implant) - well
-        wrong = devices.overlapping(well + implant)
+        wrong = gates.overlapping(well + implant) + resistors.overlapping(well)
     else:
         taps = (activ & well) - implant
-        wrong = devices.not_inside(well & implant)
+        wrong = gates.not_inside(well & implant) + resistors.not_inside(well)
     if not wrong.is_empty():
         found.append(f"{wrong.count()} of {devices.count()} devices are not {TAPS[tap]}, which the listed {tap} ring guards")
 

@@ -21,10 +21,13 @@ def widest(region):
 
 def clearances(tap, thick, band, child_metal=0):
     """Space from each child layer to the ring's diffusion, in nm. child_metal is the child's widest Metal1 line."""
-    found = {"GatPoly": rule("Gat.d"), "Metal1": metal_space("Metal1", max(band, child_metal))}
+    found = {"GatPoly": rule("Gat.d"), "Metal1": metal_space("Metal1", max(band, child_metal)), "SalBlock": rule("Sal.d")}
     if tap == "p":
         found["Activ"] = (rule("pSD.j1") if thick else rule("pSD.j")) + rule("pSD.c1")
         found["NWell"] = rule("NW.f1") if thick else rule("NW.f")
+        # the ring's own pSD lies pSD.c1 outside its diffusion
+        found["pSD"] = rule("pSD.b") + rule("pSD.c1")
+        found["EXTBlock"] = rule("EXTB.c") + rule("pSD.c1")
     else:
         found["Activ"] = rule("Act.b")
         found["pSD"] = rule("pSD.d1") + max(0, rule("Cnt.g1") - rule("Cnt.c"))

@@ -15,7 +15,7 @@ python3 -m pip install -e '.[test]'
 | Command | Does |
 |---|---|
 | `make` | builds every layout and netlist from source into `build/` |
-| `make check` | runs the tests (`make test`), the guard-ring check (`make guard`), `signoff run` on each CI configuration (`make signoff`), which prints `signoff/pending`, the wiring check of the power arrays (`make wiring`) and the mismatch check of the pairs (`make mismatch`) |
+| `make check` | runs the tests (`make test`), the guard-ring check (`make guard`), `signoff run` on each CI configuration (`make signoff`), which prints `signoff/pending`, the wiring check of the power arrays (`make wiring`), the mismatch check of the pairs (`make mismatch`) and the hand check of the passive arrays (`make passives`) |
 
 `.ci/run` installs the package, runs `make` and `make check`, and prints the wall time of each step.
 
@@ -36,6 +36,8 @@ A pin file has one line per port, in port order: name, role (`signal`, `supply` 
 | `power_array` | `name`, `device`, `nf` main fingers (even), `w`, `l`, `current_ma` rating, sense `ratio` (default 100), sense `places` (4 or more), `dummies` per end (1 or more), `wiring_ohm` (default 0.25) | D G GC S B X SD SX |
 | `cc_pair` | `name`, `device`, `n` units of each device, finger `w`, `l`, `rows` (1 or 2), `dummies` per row end (1 or more), tail `current_ma` | DA DB GA GB S B |
 | `cascode_mirror` | `name`, `device`, finger `w`, `l`, output `ratio` (a whole number), reference `units`, `dummies` per end (1 or more), output `current_ma` | IN OUT CASB S B |
+| `rppd_array` | `name`, unit width `w` (0.5 um and up), body length `l` (0.5 um and up), `pattern` of sections, `dummies` per end (1 or more), `space` between units (0.24 um and up, default 0.4) | P and M of each section, B |
+| `cmim_array` | `name`, unit `side` (1.145 to 28.8 um), `pattern` of section columns, `rows` of units in each column | P and M of each section |
 
 A finger array alternates source and drain stripes from a source at the left. The gates are strapped in poly and Metal1 at the top (`G`), and also at the bottom when `gate_ends` is 2. Every source and drain stripe is contacted along its length and carried up to Metal2 by a column of vias. The drain stripes meet in a Metal2 bus above the device (`D`) and the source stripes in one below it (`S`). Dummy fingers are tied to the source through a poly strap of their own. When the finger count is odd, the first dummy at the right end lies between the last drain and a source stripe, so the netlist carries it as an off device. With `bulk`, a tap row below the device carries `B` in Metal1. Without it, `B` is the substrate or the NWell, and the cell can only be placed inside a guard ring or a parent that ties it.
 
@@ -87,7 +89,31 @@ A cascode mirror is a reference device (from S to XR) under its cascode (from XR
 
 The main gates are joined to IN, so the reference cascode's drain sets the gate voltage and CASB must hold both main devices in saturation. The stripes, lines and strap are sized for `current_ma` at the output. Bad parameters are refused with the parameter named: a ratio that is not a whole number, a reference and output that cannot lie symmetric, and a current over what the stripes carry.
 
-The rppd and cap_cmim unit arrays are not built yet. Their rows stand in `signoff/pending`.
+### rppd unit array
+
+An rppd array is a row of identical straight units of rppd (unsalicided p+ poly, `b = 0`), each a GatPoly stripe of width `w` under a SalBlock of length `l`, with a head at each end. A head has one row of contacts, exactly Rppd.c from the SalBlock, and pSD and EXTBlock enclose the poly by Rppd.b and Rppd.d. The row is inside a p guard ring, which is B.
+
+The pattern gives the section of each unit in row order, one capital letter a unit (for example `ABBBBA`). Every section must have its centroid at the middle of the row, so that a linear gradient along the row moves every section alike. `dummies` units at each end of the row have their heads tied to the ring in Metal1, and the netlist carries them as resistors from B to B.
+
+The units of a section are joined in series in row order, alternately at the top and the bottom ends, so that its port P is the bottom end of its first unit and its port M the free end of its last. Every end of a section's units, joined or a port, has the same Metal1 pad, Via1 and Via2 stack and Metal3 pad. Neighbouring units are joined by Metal3 between their pads, and units that are further apart by a Metal3 track outside the pads, with a stub from each pad. A section of `n` units therefore holds `n` units and `n + 1` equal via stacks, which is the same wiring for each unit, and its resistance stays in the ratio of its unit count but for the length of its tracks. A track lies outside every track that it spans, and joins that overlap without one spanning the other would cross, so such a pattern (for example `ABABA`) is refused. The pins are the Metal3 pads, which a parent reaches from above.
+
+| Net | Drawn as |
+|---|---|
+| P and M of a section | the Metal3 pad on an end of the section's first and last unit |
+| joins | Metal3 between neighbouring pads, or a Metal3 track 0.5 um wide (at least `w`) outside the pads |
+| B | the p guard ring, and the dummy heads joined to it in Metal1 |
+
+Bad parameters are refused with the parameter named: a width under Rppd.a or a length under Rppd.e, a space under what the pads need, no dummy, a pattern that names no section (anything but capital letters), a section that is not centred, and joins that would cross.
+
+### cap_cmim unit array
+
+A cap_cmim array is a grid of square MIM units of side `side`. The pattern gives the section of each column, and every column holds `rows` units. A ring of dummy units surrounds them: a dummy at each end of every column and a dummy column at each end of the row of columns. Every section must have its centroid at the middle of the row of columns.
+
+The bottom plates of a column are one Metal5 strip and its top plates one TopMetal1 strip over Vmim cuts, at least 1.64 um wide (TM1.a). The strip runs on over the dummy at the top of the column, whose Metal5 island is tied to it by TopVia1, and the dummy at the bottom sits on the Metal5 strip with its top plate tied down to it, so both end dummies are shorted. Every column is drawn alike, end dummies and crossings included, so each adds the same capacitance between its two nets and a section's capacitance stays in the ratio of its column count. Above the array each section has a Metal5 bar for its top plates (P), reached by TopVia1 from its strips, and below it a Metal4 bar for its bottom plates (M), reached by Via4. Every strip crosses the bars of the other sections on another layer. The netlist gives each unit as `cap_cmim` from P to M, with the top plate first.
+
+A dummy column is one Metal5 strip and one TopMetal1 strip, shorted by TopVia1 between its units, and is tied to the M bar of a section other than that of its neighbouring column (the first such in the pattern), or with one section to that section's M bar. Its coupling to the neighbouring column then joins two different sections and adds to the capacitance of neither. In the netlist every dummy is a shorted unit.
+
+Bad parameters are refused with the parameter named: a side under the smallest MIM (MIM.a, and MIM.f gives 1.145 um on the grid), a side whose Metal5 plate would need slits (Slt.c), no row, a pattern that names no section and a section that is not centred.
 
 ## Test instances
 
@@ -133,15 +159,30 @@ The pairs and mirrors each sit inside a guard ring 0.3 um wide, a p ring for NMO
 
 The two linamp pairs are the input pairs of the error amplifier at 40 um2 a device, the area that the offset budget takes. The 1:1 and 1:4 mirrors are the bias mirrors at 10 uA, with the reference at the same size and current in both. The minimum mirror is the smallest that the generator accepts, since a single reference unit needs an even ratio.
 
+The passive arrays follow. An rppd unit is given by hand as 260 ohm/sq over its squares plus 35 ohm um over its width at each end, and a MIM unit as 1.5 fF/um2 over its area plus 40 aF/um over its perimeter (SG13G2 Process Specification Rev. 1.2, Sections 2.8 and 2.12).
+
+| Cell | Units | Pattern | Sections by hand | Size (um) |
+|---|---|---|---|---|
+| `rppd_min` | rppd 0.5 / 0.5 um, 0.24 um apart | `ABA`, one dummy at each end | A 800 ohm, B 400 ohm | 5.2 x 3.1 |
+| `rppd_1to4` | rppd 2 / 10 um, 0.4 um apart | `BBABB`, one dummy at each end | A 1.335 kohm, B 5.34 kohm | 18.1 x 14.2 |
+| `cmim_min` | MIM 1.145 um square | `A`, 1 row | A 2.15 fF | 8.9 x 13.2 |
+| `cmim_2p` | MIM 18.2 um square | `AA`, 2 rows | A 2.0 pF | 79.4 x 84.0 |
+| `cmim_2x4p` | MIM 25.8 um square | `ABBA`, 2 rows | A and B 4.01 pF | 165.0 x 116.9 |
+| `cmim_1to2` | MIM 10 um square | `BAB`, 2 rows | A 303 fF, B 606 fF | 58.4 x 53.7 |
+
+`rppd_min` is the smallest rppd array with two sections at the least width, length and space, and `cmim_min` the smallest MIM array, one unit of the least side. `rppd_1to4` is a 1:4 divider of the units that the process specification recommends for precision (2 um and wider). `cmim_2p` is Cm1 of the nested Miller loop, and the two sections of `cmim_2x4p` are the two Cm2, from OUT to each power gate.
+
 ## Own checks
 
-Three checks of the project's own stand beside the sign-off.
+Four checks of the project's own stand beside the sign-off.
 
-`python3 -m timpa.checks.guard designs/guarded.toml` reads the cells that must be guarded from `designs/guarded.toml`, which is kept apart from every generator, and their GDS from the path pattern given there. For each cell it finds a closed ring of tap diffusion of the listed type around all of its devices (p+ in substrate around NMOS, n+ in NWell around PMOS), with a contact on the ring and under Metal1 at least every 2 um. It prints one line for each problem, naming the cell, and exits non-zero when a ring is missing, open or uncontacted, when the devices do not suit the ring, when a listed cell or its GDS is missing, or when the list or a GDS cannot be read. `make guard` runs it on the built instances. Extraction does not see a missing ring, so the guard-ring fault of `signoff/primitives.toml` runs this check.
+`python3 -m timpa.checks.guard designs/guarded.toml` reads the cells that must be guarded from `designs/guarded.toml`, which is kept apart from every generator, and their GDS from the path pattern given there. For each cell it finds a closed ring of tap diffusion of the listed type around all of its devices, which are its gates (GatPoly over Activ) and its rppd bodies (GatPoly under SalBlock): p+ in substrate around NMOS and resistors outside NWell, n+ in NWell around PMOS and resistors in NWell, with a contact on the ring and under Metal1 at least every 2 um. It prints one line for each problem, naming the cell, and exits non-zero when a ring is missing, open or uncontacted, when the devices do not suit the ring, when a listed cell or its GDS is missing, or when the list or a GDS cannot be read. `make guard` runs it on the built instances. Extraction does not see a missing ring, so the guard-ring fault of `signoff/primitives.toml` runs this check.
 
 `python3 -m timpa.checks.wiring NETLIST NET GATE...` reads an extracted netlist, takes the resistors within NET and the nodes where a device gated by one of the GATE nets has its source or drain on NET, and solves that network in ngspice with 1 A spread evenly over those nodes and the port held at 0 V. It prints the worst node voltage as `wiring_ohm`. It fails on a line it cannot read, a resistor from NET to another net, device nodes that no resistor joins to the port, or an ngspice error. `make wiring`, run by `make check` after the sign-off, applies it to the S and D pins of every power array in the netlists that signoff extracted, and fails when either is over the array's wiring bound. Those netlists carry the typical resistances of the kit's Magic rules at every corner, so this check reads the wiring at typical values, while the generator sizes it at the high-resistance corner. In the CI run of 2026-12-20 the linamp arrays measured 0.198 ohm (PMOS) and 0.210 ohm (NMOS) on both pins, and the generator's own figure at typical values lies within 3.1 % of both.
 
 `python3 -m timpa.checks.mismatch DECK RUNS NETLISTS` holds the pairs' offsets under mismatch to a hand calculation. For each pair that the pair bench DECK instantiates, it reads the signed offset `vos_signed_mv_TAG` of every mismatch sample under RUNS and takes 3 sigma about the mean. By hand, a side's sigma is the kit's threshold mismatch of one device (`sg13g2_hv_nmos_delvto_mm` in the kit's mismatch library, 7 mV um, and 4.5 mV um for the HV PMOS) over the root of a unit's W L, over the root of the side's unit count, which is A_VT over the root of the side's area. The sizes come from the pair's schematic netlist in NETLISTS, and the pair's sigma is the root of the sum of the two sides' squares. The check fails when a pair's 3 sigma over the samples is more than 1.5 times the hand figure or less than the hand figure over 1.5, when there are fewer than 10 samples, and when a log, a figure, a netlist or the kit's parameter is missing or cannot be read. `make mismatch` applies it to the 30 samples of the sign-off's pair_offset_mc row.
+
+`python3 -m timpa.checks.passives DECK RUNS NETLISTS CELL` holds the section figures of one passive array to a hand calculation. It reads the cell's sections from its schematic netlist in NETLISTS, where a unit belongs to the section of its first net and a dummy has both ends on one net, and gives each section by hand as its unit count times the unit's figure: 260 ohm/sq times l over w plus 35 ohm um over w at each end for rppd, and 1.5 fF/um2 times the area plus 40 aF/um times the perimeter for cap_cmim (SG13G2 Process Specification Rev. 1.2, Sections 2.8 and 2.12). It reads the same section's `r_ohm_S_TAG` or `c_ff_S_TAG` from the run of the bench DECK at tt and 27 C under RUNS, and fails when any section is more than 3 % from its hand figure, and when a log, a figure, a netlist or a section cannot be read. `make passives` applies it to `rppd_1to4` and `cmim_1to2` in the sign-off's runs, which simulate the extracted netlists, so the figures carry the wiring. An error of a factor of 2, or sections read the wrong way round (1:4 and 1:2), fails it.
 
 ## Benches
 
@@ -153,18 +194,22 @@ The primitive benches are plain ngspice decks in `benches/primitives/`, which si
 | `powerdrive` | `i_pct`, the least over the arrays | 0.5 V from S to D at the pins, SD with D, GC at the far rail, and the main gate 0.3 V from the far rail, so that the gate-source voltage is VDD - 0.3 V. The D current as a percentage of the rating. | 0.6 core-minutes (34 s on average), 5 core-minutes for its 9 corner runs |
 | `pair` | `vos_mv`, the worst pair's `vos_signed_mv` and each pair's `vos_signed_mv_TAG` | An ideal tail current source at S (1 uA per um of device width), DA and DB held at VDD - 0.8 V (NMOS) or 0.8 V (PMOS), the inputs about VDD / 2. The input difference GA - GB is swept from -200 to 200 mV in 1 mV steps, and the offset is read where the drain currents cross. | 1.3 s, about 1 core-minute for its 9 corner runs and 30 samples |
 | `mirror` | `ratio_err_pct`, the worst mirror's `ratio_dev_pct` and each mirror's `ratio_dev_pct_TAG` | The nominal input current into IN (out of IN for PMOS), CASB held `vcas` (0.5 V) beyond IN, OUT held at 1.65 V. The OUT current against the design ratio times the input current. | 0.8 s, 7 core-seconds for its 9 corner runs |
+| `rppd` | `ratio_err_pct`, the worst array's `ratio_dev_pct`, each array's `ratio_dev_pct_TAG` and each section's `r_ohm_S_TAG` | 0.1 V (`vsec`) from P to M of every section, M and the ring at 0 V. A section's resistance is 0.1 V over its current, and an array's ratio is that of its A section to its B section, against the ratio of their unit counts. | 0.3 s, 3 core-seconds for its 9 corner runs |
+| `cmim` | `ratio_err_pct`, the worst array's `ratio_dev_pct`, each array's `ratio_dev_pct_TAG` and each section's `c_ff_S_TAG` | One section at a time has its top plate driven with 1 V at 1 MHz, while every other top plate and every bottom plate is held at 0 V. Its capacitance is the current into its bottom plate over 2 pi f, so that parasitics of the driven plate to the substrate and coupling to other sections are not counted. An array's ratio is that of its B section to its A section, against the ratio of their unit counts. An array of one section has no ratio. | 0.3 s, 3 core-seconds for its 9 corner runs |
 
 The power_drive row of the limits reads "main gate 0.3 V from its source rail". Taken literally that is a gate-source voltage of 0.3 V, at which no array conducts. The bench drives the gate to 0.3 V from the far rail instead, as a driver does at full current, which is the case that the design review worked (finding 4).
 
 The mirror bench holds CASB a fixed step beyond IN. At 0.5 V the reference device of `nhv_mirror_min` has 0.42 V across it at tt. On the schematic at ff and 125 C, steps of 0.25, 0.5, 0.7 and 0.9 V all keep the bias mirrors under 0.8 %, and 0.5 V gives `nhv_mirror_min` its least error of the four (2.0 %, against 2.4 % to 4.6 %).
 
-Much of a run on the extracted arrays is spent expanding the kit's device subcircuits and ordering the matrix of each new analysis, which is why the sense bench reads every array from one sweep. The sense and powerdrive costs come from one run, `signoff run signoff/primitives.toml --only spec` on 2026-12-20, on an 8-core machine with 8 runs at a time. The pair and mirror costs are single ngspice runs of the decks that the whole run below left, at ss and 125 C and at one mismatch sample. The figures come from the whole run, `signoff run signoff/primitives.toml` on 2026-12-20, and every figure is taken on the extracted netlists.
+Much of a run on the extracted arrays is spent expanding the kit's device subcircuits and ordering the matrix of each new analysis, which is why the sense bench reads every array from one sweep. The sense and powerdrive costs come from one run, `signoff run signoff/primitives.toml --only spec` on 2026-12-20, on an 8-core machine with 8 runs at a time. The pair and mirror costs are single ngspice runs of the decks that the whole run below left, at ss and 125 C and at one mismatch sample. The rppd and cmim costs are single ngspice runs of their decks at ss and 125 C. The figures come from the whole run, `signoff run signoff/primitives.toml` on 2026-12-21 (10 min 58 s on 8 cores), and every figure is taken on the extracted netlists.
 
 | Row | Worst figure | Where | Limit |
 |---|---|---|---|
 | sense_ratio | 0.239 % | ff, -40 C, load 1.0 | at most 2 % |
 | power_drive | 180.7 % | ss, 125 C | at least 100 % |
 | pair_offset | 0.0042 mV | ss, 125 C | at most 0.5 mV |
+| rppd_ratio | 0.050 % | ff, 125 C | at most 1 % |
+| cmim_ratio | 0.030 % | ff, 125 C | at most 1 % |
 | mirror_ratio | 2.06 %, not met | ff, 125 C | at most 1 % |
 | sense_ratio_mc (stretch) | 85.7 %, 3 sigma of 30 samples, not met | tt, 27 C, load 0.02 | at most 10 % |
 | pair_offset_mc (stretch) | 48.1 mV, 3 sigma of 30 samples, not met | tt, 27 C | at most 5 mV |
@@ -181,6 +226,19 @@ The symmetric pairs show offsets of a few microvolts, the residue of the extract
 | `phv_pair_linamp` | 3.01 mV | 3.02 mV | 1.00 |
 
 The linamp pairs meet the stretch bound of 5 mV by themselves, and the NMOS pair's 1.57 mV sigma by hand sits within the 5 mV sigma of the offset budget.
+
+The rppd ratios read 0.043 % to 0.050 % on `rppd_min` and -0.013 % to -0.016 % on `rppd_1to4` over the nine corner runs, and on the schematic 0.001 % at most. What is left on the extracted netlists is the length of the Metal3 tracks, which differs between sections. The cmim ratios read 0.024 % to 0.030 % on `cmim_2x4p` and -0.022 % to -0.027 % on `cmim_1to2`, against nothing on the schematic. The two single-section arrays have no ratio, and their capacitance is printed only: `cmim_2p` gives 2030 fF and `cmim_min` 4.16 fF at tt and 27 C, where the schematic gives 1999 fF and 2.15 fF, so the wiring nearly doubles the smallest unit.
+
+The hand check of the same run (`make passives`) gives:
+
+| Array | Section | At tt, 27 C | By hand | Difference |
+|---|---|---|---|---|
+| `rppd_1to4` | A | 1335.0 ohm | 1335 ohm | 0.00 % |
+| `rppd_1to4` | B | 5340.9 ohm | 5340 ohm | +0.02 % |
+| `cmim_1to2` | A | 307.4 fF | 303.2 fF | +1.40 % |
+| `cmim_1to2` | B | 614.7 fF | 606.4 fF | +1.37 % |
+
+The hand figure of rppd leaves out the kit's width offset (0.012 um in 2 um, -0.6 %) and the wiring, which nearly cancel. The schematic gives 1327.2 ohm for section A at tt and 27 C, so the wiring adds about 8 ohm to each unit. That of cmim leaves out the coupling of each column's TopMetal1 strip to its own Metal5 strip between the units, about 4.2 fF a column.
 
 The stretch row takes the worst array in each sample, which in every one of the 30 samples was a minimum array. Eight fingers of 0.3 um at 2 % of their rating work in weak inversion, where their threshold mismatch moves the ratio by tens of percent. The `linamp` arrays, read from the same 30 samples, give a 3 sigma of 3.9 % (`phv_array_100ma`, mean 0.06 %) and 7.0 % (`nhv_array_100ma`, mean 0.13 %). On the schematic netlists the same bench gives at most 0.010 % over every corner, temperature and load (`signoff sim signoff/primitives.toml sense --schematic`, and `tests/test_power_benches.py` at tt), against 0.239 % extracted, so the extracted figure carries the wiring and the drawn ratio, and a wrong ratio or swapped drain pins would show as an error of 50 % or more in both.
 
