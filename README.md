@@ -95,7 +95,7 @@ An rppd array is a row of identical straight units of rppd (unsalicided p+ poly,
 
 The pattern gives the section of each unit in row order, one capital letter a unit (for example `ABBBBA`). Every section must have its centroid at the middle of the row, so that a linear gradient along the row moves every section alike. `dummies` units at each end of the row have their heads tied to the ring in Metal1, and the netlist carries them as resistors from B to B.
 
-The units of a section are joined in series in row order, alternately at the top and the bottom ends, so that its port P is the bottom end of its first unit and its port M the free end of its last. Every end of a section's units, joined or a port, has the same Metal1 pad, Via1 and Via2 stack and Metal3 pad. Neighbouring units are joined by Metal3 between their pads, and units that are further apart by a Metal3 track outside the pads, with a stub from each pad. A section of `n` units therefore holds `n` units and `n + 1` equal via stacks, which is the same wiring for each unit, and its resistance stays in the ratio of its unit count but for the length of its tracks. A track lies outside every track that it spans, and joins that overlap without one spanning the other would cross, so such a pattern (for example `ABABA`) is refused. The pins are the Metal3 pads, which a parent reaches from above.
+The units of a section are joined in series in row order, alternately at the top and the bottom ends, so that its port P is the bottom end of its first unit and its port M the free end of its last. Every end of a section's units, joined or a port, has the same Metal1 pad, Via1 and Via2 stack and Metal3 pad. Neighbouring units are joined by Metal3 between their pads, and units that are further apart by a Metal3 track outside the pads, with a stub from each pad. A section of `n` units therefore has `2 n` equal via stacks in its path, two for each unit, and its resistance stays in the ratio of its unit count but for the length of its tracks. A track lies outside every track that it spans, and joins that overlap without one spanning the other would cross, so such a pattern (for example `ABABA`) is refused. The pins are the Metal3 pads, which a parent reaches from above.
 
 | Net | Drawn as |
 |---|---|
