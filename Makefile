@@ -37,6 +37,15 @@ passives: signoff
 	$(PYTHON) -m timpa.checks.passives benches/primitives/rppd.sp $(BUILD)/signoff/primitives/spec/rppd $(BUILD)/primitives rppd_1to4
 	$(PYTHON) -m timpa.checks.passives benches/primitives/cmim.sp $(BUILD)/signoff/primitives/spec/cmim $(BUILD)/primitives cmim_1to2
 
+# the device and output-stage characterisation, and the loop model over rows 1 and 2; each writes a document
+# under doc/ that is committed
+characterise:
+	$(PYTHON) benches/devices/characterise.py
+	$(PYTHON) benches/devices/stack.py
+
+grid:
+	$(PYTHON) -m timpa.analysis.grid designs/linamp/loop.toml doc/output_stage.csv doc/loop_grid.rst
+
 check: test guard signoff wiring mismatch passives
 
 clean:

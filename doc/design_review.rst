@@ -19,7 +19,7 @@ First review
      - At ss, 125 C, 2.8 V and +100 mA the first-cut PMOS stack (5 mm, L 0.5 um) sits in triode with gm 25 mS and 0.16 S of output conductance, so the output stage gain falls from about 1.1 to 0.12. With one Miller capacitor across the driver the unity-gain frequency follows that gain over a range of more than 30, and no capacitor meets both the 10 MHz bandwidth and the 45 deg phase margin. The 159 MHz load pole and a driver pole near 100 MHz were left out of the first plan.
      - blocker
      - Nested Miller compensation: Cm1 from OUT to E sets the unity-gain frequency as gm_EA / Cm1, and Cm2 runs from OUT to each power gate. The output devices are resized (MP 8 mm, MN 4 mm) to keep gm of at least 50 mS and conductance of at most 0.1 S at the row 3 end points at ss and 125 C, with cascodes biased hard on.
-     - The hand analysis over every row 1 and 2 condition (``timpa:hand_analysis``) and rows 1 and 2 of ``linamp`` (``linamp:*``).
+     - The loop model of ``doc/analysis.rst`` over every row 1 and 2 condition with the stacks' measured figures (``make grid``, held by ``tests/test_analysis.py`` against a nodal solution). There the planned 8 mm PMOS stack gives 105 mS of conductance and a 134 mV cascode drop at its row 3 end point at ss and 125 C, over the 0.1 S and 0.1 V bounds, and the model still keeps 61.9 deg there. Its comparison with ngspice on the schematic (``timpa:hand_analysis``), the sizing study and rows 1 and 2 of ``linamp`` (``linamp:*``) are still to come.
    * - 2
      - A DC bench that fixes the switching-stage source at vout / 20 ohm makes "zero output current" mean Vos / 20 ohm. A sample with +10 mV of offset then sources 0.5 mA and passes the crossover row on the wrong device.
      - major
@@ -39,7 +39,7 @@ First review
      - Only the PMOS input pair conducts at 0.5 V and only the NMOS pair at 2.8 V, while both conduct at 1.65 V, so gm_EA and with it the unity-gain frequency halve at the ends of the range.
      - major
      - The error amplifier steers its tail currents so that gm_EA stays within 15 % from 0.5 V to 2.8 V, and the spread of the unity-gain frequency over the three outputs stays under 1.3 at tt.
-     - Rows 1 and 2 at all three outputs and the hand analysis (``linamp:*``, ``timpa:hand_analysis``).
+     - Rows 1 and 2 at all three outputs (``linamp:*``). The loop model takes gm_EA as one value, so it shows the spread only once the schematic's operating points feed it (``timpa:hand_analysis``).
    * - 6
      - With the switching-stage source at its mean, the amplifier current is positive exactly half of each period, so an inverted or late DUTY also averages 50 % and the duty error reads about zero.
      - major
