@@ -200,7 +200,9 @@ def document(results):
                 "capacitance come from an AC analysis at 1 MHz with 1 V on the gate and the drain, source and bulk "
                 "held. gm is the real part of the drain current. The gate capacitance is the imaginary part of the "
                 "gate current over the angular frequency, and it includes the overlap capacitances. The plan's "
-                "figures are compared with the minimum-length columns.\n\n"
+                "figures are compared with the minimum-length columns. They match the models' intrinsic gate "
+                "capacitance alone, without the overlaps (about 0.5 pF of the NMOS figure at tt and 27 C), which "
+                "a driver also has to charge.\n\n"
                 + figure_table(results, "vgs", f"Gate-source voltage at {BIAS_A * 1e3:g} mA", "V", 3) + "\n\n"
                 + figure_table(results, "gm", f"Transconductance at {BIAS_A * 1e3:g} mA", "mS", 1) + "\n\n"
                 + figure_table(results, "cgg", f"Gate capacitance at {BIAS_A * 1e3:g} mA", "pF", 2)),
@@ -211,7 +213,11 @@ def document(results):
                 f"mobility and size deviations. Every device is diode-connected at {PAIR_A * 1e6:g} uA, and the offset of a pair is the "
                 "difference of its two gate-source voltages. The table gives the sample standard deviation "
                 f"(n - 1) of the {PAIRS} offsets. The seed is the same at every corner and temperature, so the "
-                "rows differ only through the devices' response to the same draws.\n\n"
+                "rows differ only through the devices' response to the same draws. The kit draws a threshold "
+                "deviation of 7.0 mV um (NMOS) and 4.5 mV um (PMOS) over the root of each device's area, so a "
+                "pair's offset has sqrt(2) times that, 2.2 and 1.4 mV at this size. The plan's 1.6 mV for both types "
+                "matches neither. It equals 7.3 mV um over the root of 20 um2, the spread of one device at that "
+                "A_VT.\n\n"
                 + table("Standard deviation of the pair offset (mV)", pair_header, pair_rows)),
     ]
     return "\n\n".join(parts) + "\n"
