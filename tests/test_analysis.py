@@ -126,6 +126,20 @@ def test_halved_cm1_loses_margin():
     assert nested.analyse(halved)["pm_deg"] < nested.analyse(loop)["pm_deg"] - 5
 
 
+def test_first_crossing_is_taken():
+    def magnitude(frequency):
+        if frequency < 1e4 or 1e5 <= frequency < 1e6:
+            return 2.0
+        return 0.5 if frequency < 1e5 else 0.1
+    assert response.falls_through(magnitude, 1.0) == pytest.approx(1e4, rel=0.01)
+
+
+def test_shares_up_to_one_are_taken():
+    nested.Loop(**{**BASE, "w_p": 0.5, "w_n": 0.5})
+    with pytest.raises(nested.AnalysisError, match="more than 1"):
+        nested.Loop(**{**BASE, "w_p": 0.5, "w_n": 0.51})
+
+
 @pytest.mark.parametrize("change, parameter", [
     ({"gm_p": -0.01}, "gm_p"),
     ({"gm_ea": 0}, "gm_ea"),

@@ -77,6 +77,13 @@ def test_header_refuses_a_bad_temperature_or_seed(temp, seed, message):
         header("tt", temp, seed=seed)
 
 
+def test_header_takes_the_ends_of_its_range():
+    assert ".temp -55" in header("tt", -55)
+    assert ".temp 175" in header("tt", 175)
+    with pytest.raises(SpiceError, match="temperature"):
+        header("tt", -55.1)
+
+
 def test_parse_needs_a_list_of_names():
     with pytest.raises(SpiceError, match="list of figure names"):
         parse("idum = 1\n", "idum")
