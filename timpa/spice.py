@@ -8,7 +8,7 @@ CORNERS = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 125)
 VDD = 3.3
 
-# the corners of the wiring and capacitor libraries that signoff pairs with each process corner
+# resistor and capacitor corners, paired with each process corner as in the primitives' limits
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -32,7 +32,7 @@ def kit():
 
 
 def header(corner, temp, mismatch=False, seed=1):
-    """The kit's model libraries at a process corner and temperature, as signoff would pick them."""
+    """The kit's model libraries at a process corner and temperature, with the mismatch sections if asked."""
     if corner not in CORNERS:
         raise SpiceError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
     models = kit() / "models"
