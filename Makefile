@@ -49,6 +49,16 @@ characterise:
 grid:
 	$(PYTHON) -m timpa.analysis.grid designs/linamp/loop.toml doc/output_stage.csv doc/loop_grid.rst
 
+# the hand analysis against ngspice at every condition of rows 1 and 2 on the linamp schematic, about 40
+# core-minutes
+hand: $(BUILD)/linamp/linamp.spice
+	$(PYTHON) -m timpa.analysis.schematic $(BUILD)/linamp/linamp.spice $(BUILD)/hand doc/loop_schematic.rst
+
+# the datasheet's plots: the loop at tt and the offset samples of the last full-form sign-off
+plots: $(BUILD)/linamp/linamp.spice
+	$(PYTHON) benches/linamp/plots.py loop $(BUILD)/linamp/linamp.spice doc/linamp_loop_tt.png
+	$(PYTHON) benches/linamp/plots.py offset $(BUILD)/signoff/linamp_full/spec doc/linamp_offset.png
+
 # the device sizes of the linamp datasheet
 sizes:
 	$(PYTHON) designs/linamp/netlist.py $(BUILD)/linamp --sizes doc/linamp_sizes.rst
@@ -58,4 +68,4 @@ check: test guard signoff wiring mismatch passives
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all test guard signoff wiring mismatch passives characterise grid sizes check clean
+.PHONY: all test guard signoff wiring mismatch passives characterise grid hand plots sizes check clean

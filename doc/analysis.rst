@@ -122,6 +122,44 @@ First choice over rows 1 and 2
 
 The first choice of the loop is kept in ``designs/linamp/loop.toml``: gm_EA 200 uS, 5 mS from E into PG and 2.5 mS into NG (each with its 1:3 mirror), Cm1 2 pF, Cm2 4 pF on each gate, driver output resistances of 30 and 50 kohm, and a minor-loop gain of 0.045 from the sensed main current into each gate (1:100 sense, XOVER gain 1.5 and the 1:3 mirrors) behind a pole at 30 MHz. The EA's output resistance (10 Mohm) and the capacitances that the drivers add to their gates (1 and 0.5 pF) are estimates until the schematic gives operating points. The PG and NG capacitances are the stacks' gate capacitances plus those, and the capacitance at OUT is the two stacks' own plus the 50 pF load.
 
-The table was made by ``python3 -m timpa.analysis.grid designs/linamp/loop.toml doc/output_stage.csv doc/loop_grid.rst`` (``make grid``) on 2026-12-21, from the stack figures above. ``tests/test_loop_grid.py`` rebuilds it from the same inputs and compares it with the committed file. The minor loop's bounds (a gain of at least 30 and a phase margin of at least 45 deg at every condition) are the design's own, not rows of the specification. Every figure here comes from the model. The comparison with ngspice .ac on the ``linamp`` schematic comes with the schematic.
+The table was made by ``python3 -m timpa.analysis.grid designs/linamp/loop.toml doc/output_stage.csv doc/loop_grid.rst`` (``make grid``) on 2026-12-21, from the stack figures above. ``tests/test_loop_grid.py`` rebuilds it from the same inputs and compares it with the committed file. The minor loop's bounds (a gain of at least 30 and a phase margin of at least 45 deg at every condition) are the design's own, not rows of the specification. Every figure here comes from the model. The comparison with ngspice on the ``linamp`` schematic is in the next section.
 
 .. include:: loop_grid.rst
+
+Against ngspice on the schematic
+--------------------------------
+
+``timpa.analysis.schematic`` feeds the nested form with an operating point of the ``linamp`` schematic instead of the first choice. gm_EA is the sum of the input devices' gm on INN, the drivers' transconductances are three times their input devices' gm, the gate conductances are the cascoded mirror outputs, and the gate capacitances are the power devices' cgg with their overlaps. The kit's cgg leaves the overlaps out (a 4 mm NMOS at 92 mA shows 6.68 pF of cgg and 9.01 pF in an AC test), and the gate-drain overlap of a main device is taken a second time by the gain from its gate to X. The sign-off's 100 Mohm shunt is added to every node. The minor loop's injection is the design's 0.015 into each gate, and its pole stays at the first choice's 30 MHz.
+
+Four figures are held against ngspice within a factor of 1.5:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Figure
+     - Model
+     - ngspice
+   * - Unity-gain frequency and phase margin
+     - first 0 dB crossing of the open-loop gain
+     - the loop bench (Tian probe in the INN wire)
+   * - PMOS and NMOS driver poles
+     - g_PG / 2 pi (c_PG + Cm2), and the same at NG
+     - ``benches/linamp/driver.sp``: each driver's E input behind a source of its own, OUT held by 1 F and the minor loop held at AC, the 3 dB point of the gate's response
+   * - Minor-loop gain
+     - at DC with OUT held and E free (below)
+     - the minor bench (Tian probe in the gate line of XOVER's injection copies), at 1 Hz
+
+The minor bench runs with the major loop closed. Holding OUT holds the difference of the two output currents, so E moves both gates until the currents change alike, and the loop gain no longer depends on which side is sensed:
+
+.. math::
+
+   T_{minor} = \frac{k_P k_N (a_P g_{dN} + a_N g_{dP})}{k_P g_{dP} + k_N g_{dN}}, \qquad k_P = g_{mp} / g_{pg}, \; k_N = g_{mn} / g_{ng}
+
+With equal sides this is the held-E form's k a. At 100 mA each way the strong side's k is far larger, and the gain becomes the weak side's k a times one plus the ratio of the weak side's driver transconductance to the strong side's, which the held-E form leaves out. DRVP has twice the tail current of DRVN, so the gain at the sinking end is about three times the held-E figure. ``tests/test_analysis.py`` holds the formula against a nodal solution of the same constraint.
+
+``python3 -m timpa.analysis.schematic build/linamp/linamp.spice build/hand doc/loop_schematic.rst`` (``make hand``) runs the four decks at every condition of rows 1 and 2 and writes the table below, and ``tests/test_linamp_loop.py`` runs one condition at tt and one at ss and 125 C in CI. The driver bench starts from the follower's own operating point by ``.nodeset``, because its 1 F and 1 GH would make a transient operating point meaningless.
+
+The unity-gain frequency, the phase margin and the minor-loop gain hold within the factor at every condition. The driver poles miss it at 19 conditions, and the table names them. At 100 mA the gate of the device that carries the current shows about twice the capacitance in the driver bench that the model sums: at tt, 27 C, 1.65 V, -100 mA the bench's DC gain (3,090 against the model's 3,310) and pole (9.3 kHz) put 24 pF at NG, where the model has 13.5 pF with Cm2. An AC test of the 4 mm NMOS alone at that bias, its drain held, gives 9.0 pF, which the model's cgg with overlaps matches, and X moves by half of NG and adds only the overlap's Miller share, so the difference lies outside the devices' charge at that node. It was not traced further. It accounts for the NMOS pole at -100 mA (14 conditions) and the PMOS pole at ss, -40 C, 1.65 V, +100 mA. The NMOS pole at ss, -40 C, 2.8 V, zero current also reads half the model's. At ff, -40 C the PMOS pole reads up to 1.58 times the model's at -100 mA and zero current (6 conditions), where the overlaps are the larger share of PG's capacitance. These are the listed misses. The model's phase margin reads 4 to 18 deg above the bench's, because it has no poles inside the drivers, the folded cascode or the minor loop's mirrors.
+
+.. include:: loop_schematic.rst

@@ -19,12 +19,12 @@ First review
      - At ss, 125 C, 2.8 V and +100 mA the first-cut PMOS stack (5 mm, L 0.5 um) sits in triode with gm 25 mS and 0.16 S of output conductance, so the output stage gain falls from about 1.1 to 0.12. With one Miller capacitor across the driver the unity-gain frequency follows that gain over a range of more than 30, and no capacitor meets both the 10 MHz bandwidth and the 45 deg phase margin. The 159 MHz load pole and a driver pole near 100 MHz were left out of the first plan.
      - blocker
      - Nested Miller compensation: Cm1 from OUT to E sets the unity-gain frequency as gm_EA / Cm1, and Cm2 runs from OUT to each power gate. The output devices are resized (MP 8 mm, MN 4 mm) to keep gm of at least 50 mS and conductance of at most 0.1 S at the row 3 end points at ss and 125 C, with cascodes biased hard on.
-     - The loop model of ``doc/analysis.rst`` over every row 1 and 2 condition with the stacks' measured figures (``make grid``, held by ``tests/test_analysis.py`` against a nodal solution). There the planned 8 mm PMOS stack gives 105 mS of conductance and a 134 mV cascode drop at its row 3 end point at ss and 125 C, over the 0.1 S and 0.1 V bounds, and the model still keeps 61.9 deg there. Rows 1 and 2 of the ``linamp`` schematic at tt, ss 125 C and ff -40 C (``signoff run signoff/linamp.toml``, ``doc/linamp.rst``) hold at tt and miss at 7.79 MHz (ss, 0.5 V, +100 mA) and 42.6 deg (ff, 1.65 V, 0 mA), which ``signoff/pending`` lists for the sizing study. The hand analysis is held against the loop bench at one point (``tests/test_linamp_loop.py``); the other conditions are ``timpa:hand_analysis``.
+     - The loop model of ``doc/analysis.rst`` over every row 1 and 2 condition with the stacks' measured figures (``make grid``, held by ``tests/test_analysis.py`` against a nodal solution). There the planned 8 mm PMOS stack gives 105 mS of conductance and a 134 mV cascode drop at its row 3 end point at ss and 125 C, over the 0.1 S and 0.1 V bounds, and the model still keeps 61.9 deg there. Rows 1 and 2 of the ``linamp`` schematic hold at every corner, temperature and sample of the full form (``signoff run signoff/linamp_full.toml`` of 2026-12-21, ``doc/linamp.rst``): at least 10.7 MHz (ss, 125 C, 0.5 V, +100 mA) and 57.9 deg (ff, -40 C, 1.65 V, 0 mA). The hand analysis is held against ngspice at all 81 conditions of rows 1 and 2 (``make hand``, ``doc/analysis.rst``), and at one tt and one ss, 125 C condition in CI (``tests/test_linamp_loop.py``).
    * - 2
      - A DC bench that fixes the switching-stage source at vout / 20 ohm makes "zero output current" mean Vos / 20 ohm. A sample with +10 mV of offset then sources 0.5 mA and passes the crossover row on the wrong device.
      - major
      - In DC analyses the switching-stage source follows V(OUT) / 20 ohm less iout, so the OUT pin current is exactly iout. AC analyses freeze it at its operating point.
-     - The ``linamp`` DC benches (``benches/linamp/``) draw the switching-stage current from OUT as V(OUT) / 20 ohm less iout, and the loop bench cancels its small-signal part with 1 F in series with 20 ohm. ``tests/test_linamp_benches.py`` runs each deck on a stand-in of known figures.
+     - The ``linamp`` DC benches (``benches/linamp/``) draw the switching-stage current from OUT as V(OUT) / 20 ohm less iout, and the AC and transient benches use a constant source at vout / 20 ohm less iout, so that the 20 ohm load is seen alone. ``tests/test_linamp_benches.py`` runs each deck on a stand-in of known figures.
    * - 3
      - The planned benches cost 400 CPU-minutes or more on the extracted netlists (a proxy output stage takes 1.7 s per operating point and 5 minutes per 3 us transient), far past the 60 minutes of CI.
      - blocker
@@ -39,12 +39,12 @@ First review
      - Only the PMOS input pair conducts at 0.5 V and only the NMOS pair at 2.8 V, while both conduct at 1.65 V, so gm_EA and with it the unity-gain frequency halve at the ends of the range.
      - major
      - The error amplifier steers its tail currents so that gm_EA stays within 15 % from 0.5 V to 2.8 V, and the spread of the unity-gain frequency over the three outputs stays under 1.3 at tt.
-     - Rows 1 and 2 at all three outputs on the schematic (``doc/linamp.rst``). In the CI-form run of 2026-12-21 the unity-gain frequency at tt spans 14.3 to 17.7 MHz over the three outputs and three currents, a spread of 1.24.
+     - Rows 1 and 2 at all three outputs on the schematic (``doc/linamp.rst``). In the full-form run of 2026-12-21 the unity-gain frequency at tt, 27 C spans 12.4 to 15.4 MHz over the three outputs and three currents, a spread of 1.24.
    * - 6
      - With the switching-stage source at its mean, the amplifier current is positive exactly half of each period, so an inverted or late DUTY also averages 50 % and the duty error reads about zero.
      - major
      - A DC sweep from -5 to +5 mA reports the largest current at which DUTY disagrees with the sign of iout, and the transient runs with the source offset by +30 mA and -30 mA. A test compares DUTY sample by sample with the device currents on the schematic, and a deliberate-test-bug patch that swaps the comparator inputs must fail both flag rows.
-     - The flag threshold row on the schematic (``benches/linamp/flagdc.sp``, held on a stand-in with an inverted DUTY by ``tests/test_linamp_benches.py``). The flag transient row (``linamp:spec:flag_duty``) and the device-current comparison (``timpa:flag_device_currents``) are still to come.
+     - The flag threshold row (``benches/linamp/flagdc.sp``) and the flag duty row (``benches/linamp/flag.sp``, source offset by +30 and -30 mA) on the schematic, each held on a stand-in with an inverted DUTY (``tests/test_linamp_benches.py``, ``tests/test_linamp_flag.py``). ``tests/test_linamp_flag.py`` also compares DUTY sample by sample with the main devices' own currents on the schematic at tt, 27 C, and applies ``tests/faults/flag_inputs_swapped.patch`` to a copy, where both flag rows fail.
    * - 7
      - An output latch that is transparent while CLK is high passes the freshly precharged read bitline, so RDATA, and with it TRIM, glitches for up to the access time after every rising edge.
      - minor
@@ -98,7 +98,7 @@ A second reading of the plan and the specification raised the cases below. Nothi
    * - 2
      - An amplifier whose minor loop or sense regulator oscillates at zero output current still converges in DC, still prints a bandwidth and a margin from AC about that point, and the only transient row crosses the idle region in about 13 ns. No row holds the minor loop's 45 deg.
      - An extracted transient bench steps the command slightly at each row 2 condition, with vout and iout held, and fails when the ringing does not die away. The minor-loop margin on the schematic is held at 45 deg or more.
-     - The settling bench and the minor-loop bench come with the sizing study (``linamp:spec:flag_duty`` and ``linamp_full:*`` in ``signoff/pending``).
+     - The project rows ``settle_ringing`` (``benches/linamp/settle.sp``, a 10 mV step at INP at every row 2 condition, failing a second overshoot of half the first or more), ``minor_phase_margin`` and ``minor_gain`` (``benches/linamp/minor.py``, a Tian probe in the minor loop) in ``signoff/linamp.toml`` and ``signoff/linamp_full.toml``, held on the schematic. The ``minor_injection_16x`` fault of ``signoff/linamp.toml`` raises the minor loop's injection sixteen times, which sets it oscillating at zero output current (through-current swinging from 0 to 55 mA with a period near 1 us at tt, 27 C, 1.65 V), and must fail ``settle_ringing``. The extracted form of both rows waits for the layout (``linamp:spec:*`` in ``signoff/pending``).
    * - 3
      - Each pass of the pattern test reads a word only in the cycle after its write, so a decoder glitch that overwrites another word, or a 16-word file that ignores the top address bit on both ports, still passes.
      - After each pass every word is read back with WE low while WADDR and WDATA change, one pass writes the words out of address order, and the Verilog model runs the same pattern.

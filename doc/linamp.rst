@@ -62,8 +62,8 @@ Each block is a subcircuit of its own (``linamp_bias`` and so on), so the netlis
      - VDD current
      - Plan
    * - BIAS
-     - IREF into the master diode, bias lines of 2.5 uA units, cascode gates, VREF at VDD/2, output cascode gates
-     - 66 uA
+     - IREF into the master diode, bias lines of 2.5 uA units, cascode gates, VREF and VSW at VDD/2, output cascode gates
+     - 106 uA
      - 0.10 mA
    * - EA
      - rail-to-rail error amplifier with tail steering, folded cascode into E
@@ -83,15 +83,15 @@ Each block is a subcircuit of its own (``linamp_bias`` and so on), so the netlis
      - none
    * - POWER
      - MP 8 mm and MPC over it, MN 4 mm and MNC, sense at 1:100, guard rings
-     - 2.23 mA from VDDP
+     - 2.19 mA from VDDP
      - crossover only
    * - SENSE
      - one regulator per side holding SX at X, and the receiving diodes
-     - 40 uA
+     - 39 uA
      - 0.15 mA
    * - XOVER
      - clipped copies of both sensed currents, minimum selection, difference from the DAC reference into both drivers
-     - 224 uA
+     - 232 uA
      - 0.10 mA
    * - DAC
      - 5-bit current DAC, 10 uA + code x 0.667 uA, sunk from XOVER
@@ -99,25 +99,25 @@ Each block is a subcircuit of its own (``linamp_bias`` and so on), so the netlis
      - 0.05 mA
    * - FLAG
      - current comparison of the two sensed currents, three inverters to DUTY
-     - 60 uA
+     - 47 uA
      - 0.05 mA
    * - IMON
      - copy of the PMOS sense current to the pin
-     - 49 uA, 22 uA of it in IMON
+     - 54 uA, 22 uA of it in IMON
      - in IMON
 
-The total VDD current is 3.51 mA in the same run, against 4 mA for row 5. The device sizes of every block are in the table at the end of this document.
+The total VDD current is 3.55 mA in the same run, against 4 mA for row 5. The device sizes of every block are in the table at the end of this document.
 
 Circuits
 --------
 
-**BIAS.** The IREF current enters a diode of 15 DAC units (each 2 um by 4 um) over an HV NMOS switch held on by VDD, so the DAC's units are copies of IREF with no mirror between them. A second 15-unit copy feeds the PMOS master PBIAS with 10 uA, and a 2.5 uA PMOS copy feeds the NMOS master NBIAS. Every bias source is a whole number of fingers of 5 um by 2 um at 2.5 uA each (5 uA for the drivers' 10 um fingers). NCAS and PCAS are long diodes for the error amplifier's cascodes. NCASD and PCASD set the drivers' wide-swing cascode mirrors so that the main devices keep about 0.3 V across them. VREF is the middle of an rppd divider of two sections of four 0.5 um by 20 um units, drawing 40 uA. The output cascode gates are tied off by an NMOS to VSS (PCG) and a PMOS to VDD (NCG), so both cascodes are hard on.
+**BIAS.** The IREF current enters a diode of 15 DAC units (each 2 um by 4 um) over an HV NMOS switch held on by VDD, so the DAC's units are copies of IREF with no mirror between them. A second 15-unit copy feeds the PMOS master PBIAS with 10 uA, and a 2.5 uA PMOS copy feeds the NMOS master NBIAS. Every bias source is a whole number of fingers of 5 um by 2 um at 2.5 uA each (5 uA for the drivers' 10 um fingers). NCAS and PCAS are long diodes for the error amplifier's cascodes. NCASD and PCASD set the drivers' wide-swing cascode mirrors so that the main devices keep about 0.3 V across them. VREF is the middle of an rppd divider of two sections of four 0.5 um by 20 um units, drawing 40 uA, and VSW, the gate of the EA's steering switch, is the middle of a second divider of the same cell. The switch's gate capacitance carries the input common mode from the EA's tail, and on a shared line that reached the drivers, which compare E with VREF, as a differential input. The output cascode gates are tied off by an NMOS to VSS (PCG) and a PMOS to VDD (NCG), so both cascodes are hard on.
 
-**EA.** The PMOS pair has 160 um by 1 um per device and the NMOS pair 40 um by 1 um. A 25 uA PMOS tail feeds the PMOS pair, and a PMOS switch of 80 um by 1 um on the same tail node, gated by VREF, takes that current once the input common mode rises toward VREF and mirrors it 1:1 into the NMOS pair's tail. Both pairs work near weak inversion, so their sum of gm stays nearly constant as the current moves between them. The drains fold into 30 uA sources with cascodes to E, and a low-voltage cascode mirror at the bottom. INP is on the B device of both pairs, so E falls when INP rises. The path from E through the drivers and the output devices is then inverting, which Cm1 needs to act as a Miller capacitor.
+**EA.** The PMOS pair has 160 um by 1 um per device and the NMOS pair 40 um by 1 um. A 25 uA PMOS tail feeds the PMOS pair, and a PMOS switch of 80 um by 1 um on the same tail node, gated by VSW, takes that current once the input common mode rises toward VREF and mirrors it 1:1 into the NMOS pair's tail. Both pairs work near weak inversion, so their sum of gm stays nearly constant as the current moves between them. The drains fold into 30 uA sources with cascodes to E, and a low-voltage cascode mirror at the bottom. INP is on the B device of both pairs, so E falls when INP rises. The path from E through the drivers and the output devices is then inverting, which Cm1 needs to act as a Miller capacitor.
 
 **DRVP and DRVN.** Each driver is an NMOS pair (80 um by 1 um a device) from E against VREF with a tail of 0.6 mA (DRVP) or 0.3 mA (DRVN). The pair's drains enter the PMOS push mirror (1:3) and the PMOS turn-around (1:1), whose output enters the NMOS pull mirror (1:3). The driver is non-inverting from E to its gate. The push and pull mirrors are cascoded, because every current error at PG or NG enters the crossover current through the minor loop. The minor loop keeps the off-side device at its crossover current, so PG stays below about 2.64 V and NG above about 0.66 V at tt, and the cascodes' headroom costs no swing.
 
-**SENSE.** On the PMOS side an NMOS pair compares X with SX and drives a PMOS pass device (80 um by 0.5 um, well on SD) between SD and the receiving NMOS diode (80 um by 2 um), whose gate line GSP carries the copies. On the NMOS side X runs from about 0.5 to 2.25 V, and the NMOS pass device between SD and the receiving PMOS diode (160 um by 2 um, gate line GSN) needs its gate at SD plus a body-affected VGS, about 3.1 V at the top of that range. A PMOS-input stage cannot reach that, so X and SX are first shifted up by matched PMOS source followers (well on source) into an NMOS pair with a PMOS load. At tt, 27 C and 1.65 V both regulators hold SX within 15 mV of X.
+**SENSE.** On the PMOS side an NMOS pair compares X with SX and drives a PMOS pass device (80 um by 0.5 um, well on SD) between SD and the receiving NMOS diode (80 um by 1 um), whose gate line GSP carries the copies. On the NMOS side X runs from about 0.5 to 2.25 V, and the NMOS pass device between SD and the receiving PMOS diode (160 um by 1 um, gate line GSN) needs its gate at SD plus a body-affected VGS, about 3.1 V at the top of that range. A PMOS-input stage cannot reach that, so X and SX are first shifted up by matched PMOS source followers (well on source) into an NMOS pair with a PMOS load. At tt, 27 C and 1.65 V both regulators hold SX within 15 mV of X.
 
 **XOVER.** A copy of each sensed current passes through a clip device in series with a diode. The clip device's gate comes from a replica stack at 40 uA, so each copy follows its sensed current up to about 40 uA and no further. With a and b the clipped PMOS and NMOS currents, a copy of a into node M meets a copy of b out of it, and the excess of a over b flows in diode D1. Node Q takes a, gives back that excess and the DAC reference, and takes a 20 uA bias, so its diode carries 20 uA + min(a, b) - Iref. Copies of that diode at 1:2 draw from DRVP's push input and DRVN's pull input, and copies of a replica diode at 20 uA draw from the other two inputs. When min(a, b) exceeds the reference, PG rises and NG falls, and both output currents drop. The gain from the sensed main current into each gate is 0.5 x 3 / 100 = 0.015.
 
@@ -148,13 +148,15 @@ The reasons below come from sizing runs of the loop bench on earlier netlists at
      - With 1:1 injection (0.03 into each gate) the phase margin at tt, 0.5 V, -100 mA was 26 deg, and at 1:2 it was 56 deg. A lower gain needs small current errors at the gates, which the cascodes give.
    * - Folded-cascode bottom mirror 10 um by 2 um, cascodes at 0.5 um
      - The 20 um by 4 um bottom devices put a pole near 50 MHz in half of the signal path, 4.5 deg at the unity-gain frequency.
-   * - XOVER at 224 uA instead of 0.10 mA
+   * - XOVER at 232 uA instead of 0.10 mA
      - The clip replicas (40 uA each) and the 20 uA bias with its replica.
 
 Simulation
 ----------
 
-The benches in ``benches/linamp/`` are plain ngspice decks run by ``signoff run signoff/linamp.toml`` (CI form: tt 27 C, ss 125 C and ff -40 C, and 10 samples at tt) and ``signoff/linamp_full.toml`` (every corner at -40, 27 and 125 C, 30 samples). Both include ``signoff/linamp.common.toml``, which lists the cell, the benches and one simulator option, ``rshunt=1e8``. Without it the operating point of some conditions did not converge from gmin or source stepping, and ngspice's transient fallback then settled at a state with 48 mA through both output devices. The 100 Mohm shunt on every node draws 10 nA per volt. In each deck the switching-stage source is a behavioural current of V(OUT)/20 ohm less the voltage of a source that holds iout, so source stepping ramps it with the supplies.
+The benches in ``benches/linamp/`` are plain ngspice decks run by ``signoff run signoff/linamp.toml`` (CI form: tt 27 C, ss 125 C and ff -40 C, and 10 samples at tt) and ``signoff/linamp_full.toml`` (every corner at -40, 27 and 125 C, 30 samples). Both include ``signoff/linamp.common.toml``, which lists the cell, the benches and one simulator option, ``rshunt=1e8``. Without it the operating point of some conditions did not converge from gmin or source stepping. The 100 Mohm shunt on every node draws 10 nA per volt.
+
+The switching-stage source takes two forms. In the DC benches it is a behavioural current of V(OUT)/20 ohm less the voltage of a source that holds iout, so the OUT pin current is exactly iout and source stepping ramps it with the supplies. It stops following OUT outside 0.1 V to VDD - 0.1 V, because a source that follows OUT everywhere leaves OUT with no DC conductance at the first Newton step, which threw OUT to megavolts at -40 C. In the AC and transient benches it is a constant current (vout/20 less iout, or the load's mean of 82.5 mA in the flag and slew benches), so the 20 ohm load is seen alone and no large capacitor stands in the circuit. The OUT pin current then differs from iout by the offset over 20 ohm, some 0.05 mA. Every bench sets ``optran 1 1 1 10n 20u 0``, a transient operating point in 10 ns steps over 20 us when gmin and source stepping fail, because the default 100 ns steps failed at -40 C, 2.8 V and -100 mA. signoff notes that some loop and flagdc runs of the full form converged only that way.
 
 .. list-table::
    :header-rows: 1
@@ -167,41 +169,66 @@ The benches in ``benches/linamp/`` are plain ngspice decks run by ``signoff run 
      - Core-minutes
    * - loop
      - ``f3db_mhz``, ``pm_deg``, ``ugf_mhz``
-     - Tian probe in the INN wire, two AC runs for the loop gain and its first 0 dB crossing, a third with the probe closed for the follower. 1 F in series with 20 ohm cancels the switching-stage source's small-signal part, so the AC runs see the 20 ohm load alone.
+     - Tian probe in the INN wire, two AC runs for the loop gain and its first 0 dB crossing, a third with the probe closed for the follower
      - 37
-     - 9.0
+     - 3.4
    * - drive
      - ``isource_ma``, ``isink_ma``
      - DC sweeps of iout from 0 to 150 mA each way, the current at which OUT has moved 50 mV (150 when it never does); the move at 100 mA is printed beside it
      - 19
-     - 4.2
+     - 1.9
    * - quiescent
      - ``iq_ma``
      - VDD current at zero OUT pin current
      - 19
-     - 1.9
+     - 0.7
    * - offset
      - ``vos_mv``, ``vos_abs_mv``
      - OUT less INP at zero OUT pin current
      - 19
-     - 2.0
+     - 0.9
    * - untrimmed
      - ``icross_ma``
      - VDDP current less IMON current at zero OUT pin current, code 16
      - 10
-     - 0.8
+     - 1.3
    * - flagdc
      - ``err_ma``, ``trip_ma``
      - DC sweep of iout from -5 to +5 mA in 0.1 mA steps, the largest abs(iout) at which DUTY disagrees with the sign of iout, and the iout at which DUTY changes
      - 19
-     - 2.3
+     - 1.0
+   * - flag
+     - ``duty_err_pct``
+     - 2 MHz sine from 0.5 to 2.8 V at INP, the switching-stage source at 82.5 mA plus 30 mA and then less 30 mA; after 0.5 us, two periods on a 0.1 ns grid, the share of time that DUTY is high against the share that the OUT pin current is positive, the worse of the two runs
+     - 3
+     - 1.0
+   * - minor
+     - ``gain``, ``pm_deg``, ``ugf_mhz``
+     - ``minor.py`` breaks the gate line from XOVER's Q diode to the two injection copies in a copy of the netlist and puts a Tian probe into it; both sensed currents reach Q through the minimum selection, so the probe sees the whole minor loop, with the major loop closed. The gain is read at 1 Hz, and the bench fails when the phase there shows positive feedback.
+     - 27
+     - 1.6
+   * - settle
+     - ``ratio``, ``overshoot_pct``, ``settle_ns``
+     - 10 mV step at INP at each row 2 condition, 2 us. The ratio is the second overshoot over the first (0 with fewer than two), where overshoots under 5 % of the step are not counted, and the settling time runs to the last point 1 % or more from the final value.
+     - 27
+     - 12.9
+   * - slew
+     - ``sr_v_per_us``
+     - INP from 0.5 to 2.8 V and back, the switching-stage source at 82.5 mA; the smaller of the rising and falling slew between 20 % and 80 % of OUT
+     - 3
+     - 0.4
+   * - psrr
+     - ``psrr_db``
+     - follower at 1.65 V, 1 V AC on VDD and then on VDDP, the worse rejection at 1 MHz
+     - 3
+     - 0.6
 
-The core-minutes are the ngspice times of the CI-form run of 2026-12-21 on the schematic, summed over its runs. The trim bench comes with the calibration script, and the flag transient, slew and PSRR benches are not written yet.
+The core-minutes are single-thread ngspice times of one run at each of the CI corners, taken from the decks of the CI-form run of 2026-12-21 on the schematic, times the runs of that form. The CI form also runs three faults, each a deliberate-test-bug patch applied to a copy. ``minor_injection_16x`` raises the minor loop's injection sixteen times, which sets it oscillating at zero current, and must fail the settle row (it repeats the settle bench's 27 runs, 213 s of the run). ``flag_inputs_swapped_threshold`` and ``flag_inputs_swapped_duty`` swap the FLAG comparator's inputs and must fail the flag threshold and the flag duty row. The settle bench's 5 % threshold keeps a ring that is damped within a few cycles from reading as ringing: at tt, 27 C, 0.5 V and zero current, on the netlist with 2 um receiving diodes, the step left a 1.8 % and a 1.0 % peak about a 7.7 % dip, which a 1 % threshold read as a ratio of 0.55.
 
 Results
 -------
 
-The CI form was run on the schematic with ``signoff run signoff/linamp.toml`` on 2026-12-21. Each cell gives the worst figure over the row's conditions at that corner. Rows with samples are taken at tt, 27 C.
+The full form was run on the schematic with ``signoff run signoff/linamp_full.toml`` on 2026-12-21 (17 min 43 s on 8 cores). Each cell gives the worst figure over the row's conditions at that process corner and its three temperatures. Rows with samples are taken at tt, 27 C, over 30 samples. The CI form gave the same worst figures wherever its conditions hold them.
 
 .. list-table::
    :header-rows: 1
@@ -209,27 +236,27 @@ The CI form was run on the schematic with ``signoff run signoff/linamp.toml`` on
 
    * - Row
      - Limit
-     - tt, 27 C
-     - ss, 125 C
-     - ff, -40 C
+     - tt
+     - ss
+     - ff
    * - 1, follower -3 dB
      - >= 10 MHz
-     - 11.3 MHz (0.5 V, +100 mA)
-     - **7.79 MHz** (0.5 V, +100 mA)
-     - 16.2 MHz (0.5 V, +100 mA)
-   * - 1, 10 samples
+     - 12.4 MHz (125 C, 0.5 V, +100 mA)
+     - 10.7 MHz (125 C, 0.5 V, +100 mA)
+     - 14.6 MHz (125 C, 0.5 V, +100 mA)
+   * - 1, 30 samples
      - >= 10 MHz
-     - 33.0 MHz
+     - 32.4 MHz
      -
      -
    * - 2, phase margin
      - >= 45 deg
-     - 54.1 deg (1.65 V, 0 mA)
-     - 53.8 deg (0.5 V, -100 mA)
-     - **42.6 deg** (1.65 V, 0 mA)
-   * - 2, 10 samples
+     - 61.6 deg (-40 C, 1.65 V, 0 mA)
+     - 61.0 deg (125 C, 2.8 V, +100 mA)
+     - 57.9 deg (-40 C, 1.65 V, 0 mA)
+   * - 2, 30 samples
      - >= 45 deg
-     - 46.0 deg
+     - 54.8 deg
      -
      -
    * - 3, source and sink
@@ -237,53 +264,143 @@ The CI form was run on the schematic with ``signoff run signoff/linamp.toml`` on
      - 150 mA (no move of 50 mV up to 150 mA)
      - 150 mA
      - 150 mA
-   * - 3, 10 samples
-     - >= 100 mA
-     - 150 mA
-     -
-     -
    * - 5, quiescent
      - <= 4 mA
-     - 3.52 mA
-     - 3.50 mA
-     - 3.57 mA
-   * - 5, 10 samples
+     - 3.58 mA
+     - 3.53 mA
+     - 3.64 mA
+   * - 5, 30 samples
      - <= 4 mA
-     - 3.65 mA
+     - 3.78 mA
      -
      -
    * - 6, offset 3 sigma
      - <= 15 mV
-     - 6.0 mV
+     - 5.99 mV
      -
      -
    * - 6, nominal offset
      - <= 15 mV
-     - 0.87 mV
+     - 1.12 mV
      - 1.11 mV
-     - 0.72 mV
+     - 1.14 mV
    * - flag threshold
      - <= 1 mA
-     - 0 mA
-     - 0 mA
-     - 0.1 mA
-   * - flag threshold, 10 samples
-     - <= 1 mA
      - 0.2 mA
+     - 0.2 mA
+     - 0.2 mA
+   * - flag threshold, 30 samples
+     - <= 1 mA
+     - 0.3 mA
      -
      -
+   * - flag duty
+     - <= 2 %
+     - 0.78 %
+     - 0.80 %
+     - 0.93 %
+   * - minor-loop phase margin (own row)
+     - >= 45 deg
+     - 53.8 deg (-40 C, 1.65 V, +100 mA)
+     - 55.1 deg (-40 C, 1.65 V, +100 mA)
+     - 52.5 deg (-40 C, 1.65 V, +100 mA)
+   * - minor-loop gain (own row)
+     - >= 30
+     - **24.3** (125 C, 2.8 V, 0 mA)
+     - 42.7 (125 C, 2.8 V, 0 mA)
+     - **13.2** (125 C, 2.8 V, 0 mA)
+   * - settle ratio (own row)
+     - < 0.5
+     - 0
+     - 0
+     - 0.42 (-40 C, 2.8 V, 0 mA)
    * - untrimmed spread (stretch)
      - <= 10 %
-     - **24.4 %** (mean 1.99 mA)
+     - **33.9 %**
      -
      -
+   * - slew (stretch)
+     - >= 50 V/us
+     - **7.90 V/us** (125 C)
+     - **7.24 V/us** (125 C)
+     - **8.72 V/us** (125 C)
+   * - PSRR at 1 MHz (stretch)
+     - >= 40 dB
+     - **26.5 dB** (125 C, VDD)
+     - **25.5 dB** (125 C, VDD)
+     - **27.6 dB** (125 C, VDD)
 
-The untrimmed crossover current at code 16 without mismatch is 2.20, 2.21 and 2.24 mA at 0.5, 1.65 and 2.8 V (``signoff sim signoff/linamp.toml untrimmed --schematic --corner tt --samples 0``, 2026-12-21), against 2.07 mA by design. Rows 4 and the flag duty row wait for their benches. The misses at ss and ff are listed in ``signoff/pending`` for the corner study. The untrimmed spread comes mostly from the drivers' input offsets, which the minor loop sees through its gain of 0.015 and the calibration removes.
+Row 4 waits for the trim bench, which comes with the calibration. Without mismatch the untrimmed crossover current at code 16 is 2.16, 2.16 and 2.19 mA at 0.5, 1.65 and 2.8 V (``signoff sim signoff/linamp.toml untrimmed --schematic --corner tt --samples 0 --at vout=0.5,1.65,2.8``, 2026-12-21), against 2.07 mA by design, and its spread over the samples is the subject of the crossover error budget. Every other row of the specification holds on the schematic at every corner, temperature and sample. The minor-loop gain misses at 125 C in 11 of 81 conditions, at ff and at tt, and stands in ``signoff/pending`` (see "Corner study"). The flag bench's sine needs 14.4 V/us, more than the amplifier slews, so OUT follows INP late near the rails and the OUT pin current is positive for 26 % and 78 % of the period instead of the planned 32 % and 68 %. The flag is held against that current, so its figure stands.
 
-Hand analysis against the loop bench
-------------------------------------
+The slew rate is the error amplifier's tail current into Cm1: 25 uA over 3.0 pF is 8.3 V/us, which the bench's 7.2 to 9.0 V/us follow, and in the slew run E sits near VREF while OUT ramps. Reaching 50 V/us with a single class-A tail needs about 150 uA in it or a sixth of Cm1, each of which moves the unity-gain frequency six times. The VDD rejection is the weaker of the two at every corner (VDDP gives 64 to 76 dB).
 
-``timpa.analysis.schematic`` runs an operating point of the schematic, reads gm, gds, gmb, cgg and cdd of the input pairs, the folded cascode, the drivers' inputs and outputs and the power stacks, and builds the nested loop of ``doc/analysis.rst`` from them (the minor loop's pole stays at the first choice's 30 MHz). ``tests/test_linamp_loop.py`` runs it at tt, 27 C, 1.65 V and zero current and holds it against the loop bench within a factor of 1.5. On 2026-12-21 the model gave 13.8 MHz and 77.6 deg, and the bench 17.2 MHz and 54.1 deg. The phase margin is close to the factor (1.43) because the model has no poles inside the drivers, the folded cascode or the minor loop's mirrors.
+Corner study
+------------
+
+The first full-form run on the schematic (2026-12-21, before the changes below) missed in three ways. Three loop runs and one flagdc run at -40 C, 2.8 V and -100 mA gave no operating point. Row 2 under mismatch fell to 16.7 deg in one sample and under 45 deg in five, each a sample with a low untrimmed crossover current (0.15 to 1.06 mA), and to 42.6 deg at ff, -40 C, 1.65 V, 0 mA. Row 1 fell to 7.79 MHz at ss, 125 C, 0.5 V, +100 mA, where the follower's bandwidth lay below the unity-gain frequency of a loop with 75 deg of margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason and result
+   * - VSW, a divider of its own for the EA's steering switch (BIAS draws 40 uA more)
+     - A copy of the loop bench with INP and INN driven together showed OUT moving 0.23 of the input at 10 MHz at ss, 125 C, 0.5 V, +100 mA, where the error amplifier alone, on a fixed E, gave 0.001. The switch's gate capacitance carried the input common mode from the tail node onto VREF, which the drivers compare with E. With VSW apart, OUT moves 0.001 of the common mode there, and the full form above gives 10.7 MHz at that point, 57.9 deg at ff, -40 C, 1.65 V, 0 mA, and 54.8 deg at least over the 30 samples.
+   * - Switching-stage source constant in the AC and transient benches, held to 0.1 V to VDD - 0.1 V in the DC benches, and ``optran 1 1 1 10n 20u 0``
+     - The operating point at -40 C, 2.8 V, -100 mA. With the 1 F that froze the following source in the loop bench, ngspice's transient fallback also returned a state with no switching-stage current, so that fallback was not a valid operating point either.
+   * - Receiving diodes and their copies at L = 1 um instead of 2 um (MRP, MAC, MFP, MC 80 um; MRN, MBC, MFN 160 um)
+     - The minor loop's margin was 35.5 to 43 deg at +100 mA at every corner. In a copy of the minor bench that printed every node of the loop at tt, 27 C, 1.65 V, +100 mA, the sensed current at GSN lagged NG by 35 deg at the minor loop's 10 MHz unity gain, from the diode node's pole near 18 MHz (0.5 mS into about 4.3 pF of gates). Halving L halves that capacitance, and the least margin rises to 52.5 deg. The copies' matching falls by about the root of 2, which the crossover error budget weighs.
+
+The minor-loop gain at 125 C is set by the drivers' output conductance. At ff, 125 C the PMOS needs only 0.49 V of gate drive for its crossover current, so PG sits 0.49 V below VDD, while the cascoded push mirror needs about 0.45 V for its two saturation voltages (0.22 and 0.23 V). Its cascode enters triode (0.15 V across it), the driver's DC gain in ``benches/linamp/driver.sp`` falls from 1,040 at tt, 27 C to 111, and the minor-loop gain from 132 to 13. NG is in the same position against VSS. Three attempts moved the mirrors' cascode bias so that the main devices keep less of the headroom. The table gives the minor bench's gain at 1.65 V and zero current but where named, run on 2026-12-21 on netlists written from copies of ``netlist.py`` with the bias changed, which were not kept:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Cascode bias diodes (PCASD PMOS, NCASD NMOS)
+     - ff, 125 C
+     - tt, 125 C
+     - tt, 27 C
+     - ss, -40 C, 0.5 V, -100 mA
+   * - 5 um by 8 um, 0.5 um by 4 um (the design)
+     - 13.3
+     - 24.7
+     - 132
+     - 304
+   * - 5 um by 5 um, 1.0 um by 4 um
+     - 21.9
+     - 31.3
+     - 64.7
+     - 123
+   * - 5 um by 4 um, 1.5 um by 4 um
+     - 18.2
+     - 21.7
+     - 34.2
+     - 62.1
+   * - 5 um by 6 um, 0.8 um by 4 um
+     - 20.6
+     - 34.0
+     - 90.2
+     - 178
+
+None reaches 30 at ff, 125 C, because the headroom given to the cascode at one corner is the main devices' triode at the others, and each cut the gain elsewhere by 1.5 to 5 times. The design keeps its bias, and the row stands in ``signoff/pending`` with its best figure, 21.9 at ff, 125 C. The lever is DC gain in the minor loop ahead of the injection, the integrating stage that the crossover error budget lists first, which takes the gain off the drivers' output conductance.
+
+The samples that lost their margin before these changes had low crossover currents, which also lower the output stage's gm at idle. In the full form above the least margin over 30 samples is 54.8 deg, in a sample whose untrimmed crossover current is 1.01 mA, and the one sample under 1 mA (0.99 mA) keeps 54.9 deg.
+
+Plots
+-----
+
+The loop gain, its phase and the follower response at tt, 27 C at the nine output points, and the offset over the 30 samples of the full-form run above, were made by ``python3 benches/linamp/plots.py`` (``make plots``) on 2026-12-21:
+
+.. image:: linamp_loop_tt.png
+
+.. image:: linamp_offset.png
+
+Hand analysis against ngspice
+-----------------------------
+
+``timpa.analysis.schematic`` builds the nested loop of ``doc/analysis.rst`` from an operating point of the schematic and holds its unity-gain frequency, phase margin, driver poles and minor-loop gain against the loop bench, an open-loop AC of each driver and the minor-loop bench at every condition of rows 1 and 2 (``make hand``, table in ``doc/analysis.rst``). ``tests/test_linamp_loop.py`` runs one tt and one ss, 125 C condition in CI. In the run of 2026-12-21 the unity-gain frequency, phase margin and minor-loop gain agree within 1.32 at every one of the 81 conditions. The driver poles do not at 19 conditions, which the analysis document lists with their cause.
 
 Device sizes
 ------------

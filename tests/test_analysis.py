@@ -153,3 +153,37 @@ def test_bad_parameters_are_refused(change, parameter):
     with pytest.raises(nested.AnalysisError) as caught:
         nested.Loop(**{**BASE, **change})
     assert caught.value.parameter == parameter
+
+
+def test_minor_gain_with_out_held_against_nodal_solution():
+    """OUT held and E free: a test current into XS, E set by the output currents' difference being zero."""
+    loop = nested.Loop(**{**BASE, **POINTS["minor loop on both"], "gm_n": 0.6})
+    net = nodal.Network(["pg", "ng", "xs", "e"])
+    net.gm("pg", "xt", "0", loop.a_p)
+    net.gm("ng", "0", "xt", loop.a_n)
+    net.gm("pg", "0", "e", loop.gd_p)
+    net.gm("ng", "0", "e", loop.gd_n)
+    net.g("pg", "0", loop.g_pg)
+    net.g("ng", "0", loop.g_ng)
+    # E is driven so that the PMOS current, gm_p x PG down, and the NMOS current, gm_n x NG up, stay equal
+    net.gm("e", "0", "pg", loop.gm_p)
+    net.gm("e", "0", "ng", loop.gm_n)
+    net.g("xs", "0", 1.0)
+    net.gm("xs", "0", "pg", loop.gm_p)
+    solved = -net.solve(1e-3, {"xt": 1.0})["xs"]
+    assert nested.minor_gain_closed(loop) == pytest.approx(solved.real, rel=1e-6)
+
+
+@pytest.mark.parametrize("gm_p, gm_n", [(0.05, 0.05), (0.05, 5.0), (5.0, 0.05)])
+def test_minor_gain_with_out_held_by_hand(gm_p, gm_n):
+    """Equal sides give a k of either side; a side far stronger leaves the weak side's a k (1 + other drive share)."""
+    loop = nested.Loop(**{**BASE, "gm_p": gm_p, "gm_n": gm_n, "a_p": 0.015, "a_n": 0.015, "g_pg": 1e-5,
+                          "g_ng": 1e-5, "gd_p": 4e-3, "gd_n": 2e-3, "w_p": 0.5, "w_n": 0.5})
+    weak = min(gm_p, gm_n) / 1e-5
+    if gm_p == gm_n:
+        expected = 0.015 * weak
+    elif gm_p < gm_n:
+        expected = weak * 0.015 * (1 + 4e-3 / 2e-3)
+    else:
+        expected = weak * 0.015 * (1 + 2e-3 / 4e-3)
+    assert nested.minor_gain_closed(loop) == pytest.approx(expected, rel=0.02)

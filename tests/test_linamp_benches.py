@@ -143,22 +143,48 @@ def test_untrimmed_leaves_out_the_imon_copy(tmp_path):
 
 # loop
 
+def operating_current(iout, rin, isource, vout=1.65):
+    """The stand-in's output current with the loop bench's constant switching-stage source of vout/20 - iout.
+
+    Its DC gain is only gm times the load, so OUT sits below vout and the current is found by bisection of
+    I = isource tanh(gm (vout - V) / isource) with V/20 + V/rin = I + vout/20 - iout.
+    """
+    def excess(voltage):
+        into_load = voltage / LOAD_OHMS + voltage / rin - (vout / LOAD_OHMS - iout)
+        return isource * math.tanh(GM * (vout - voltage) / isource) - into_load
+
+    low, high = 0.0, 3.3
+    for _ in range(100):
+        middle = (low + high) / 2
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return low / LOAD_OHMS + low / rin - (vout / LOAD_OHMS - iout)
+
+
 @pytest.mark.parametrize("iout, rin, isource", [(0, 1e12, 0.15), (0.1, 1e12, 0.15), (0, 20, 10)])
 def test_loop_of_one_pole(tmp_path, iout, rin, isource):
     """gm into 20 ohm and 1 nF, about 79 MHz and 96 deg at zero current.
 
-    Sourcing 100 mA of a 150 mA tanh limit leaves 1 - (0.1/0.15)^2 of the gm. A 20 ohm load at INN halves the
-    resistance and makes the voltage injection alone read a loop gain of 11 against the true 5, so that case needs
-    the probe's current run as well.
+    Sourcing most of 100 mA of a 150 mA tanh limit leaves 1 - (I/0.15)^2 of the gm. A 20 ohm load at INN halves
+    the resistance and makes the voltage injection alone read a loop gain of 11 against the true 5, so that case
+    needs the probe's current run as well.
     """
     figures = run(tmp_path, "loop", ["ugf_mhz", "pm_deg", "f3db_mhz"], iout=iout, gm=GM, cout=COUT, rin=rin,
                   isource=isource)
-    current = iout + 1.65 / rin
+    current = operating_current(iout, rin, isource)
     ohms = 1 / (1 / LOAD_OHMS + 1 / rin)
     expected = single_pole(GM * (1 - (current / isource) ** 2), ohms, LOAD_FARADS + COUT)
     assert figures["ugf_mhz"] == pytest.approx(expected["ugf_mhz"], rel=0.03)
     assert figures["pm_deg"] == pytest.approx(expected["pm_deg"], abs=2)
     assert figures["f3db_mhz"] == pytest.approx(expected["f3db_mhz"], rel=0.03)
+
+
+def test_operating_current_by_hand():
+    """With gm 0.5 S and 20 ohm the loop gain is 10, so 100 mA asked for leaves 10/11 of it, near 90 mA."""
+    current = operating_current(0.1, 1e12, 10)
+    assert current == pytest.approx(0.1 * 10 / 11, rel=1e-3)
 
 
 def test_loop_with_a_second_pole(tmp_path):
@@ -178,3 +204,69 @@ def test_wrong_pin_count_raises(tmp_path, pins):
     with pytest.raises(spice.SpiceError):
         run(tmp_path, "offset", ["vos_mv"], text=text.replace(" DUTY IMON\n", f" {pins}\n", 1))
     assert 'parameters for subcircuit type "linamp"' in (tmp_path / "offset/run.log").read_text()
+
+
+# settle
+
+def second_order(gm, farads, second):
+    """Damping and natural frequency of gm into 20 ohm and farads behind a pole at second hertz, as a follower."""
+    first = 2 * math.pi / (2 * math.pi * LOAD_OHMS * farads)
+    other = 2 * math.pi * second
+    gain = gm * LOAD_OHMS
+    natural = math.sqrt((1 + gain) * first * other)
+    return (first + other) / (2 * natural), natural
+
+
+@pytest.mark.parametrize("second", [7.96e6, 28.1e6])
+def test_settle_reads_the_overshoot_ratio(tmp_path, second):
+    """With a loop gain of 100 the two poles give damping near 0.10 (ratio 0.53) and 0.12 (ratio 0.47).
+
+    A second-order step overshoots by exp(-pi z / sqrt(1 - z^2)), and each overshoot is that power of the last.
+    The bench's 1 ns edge takes sin(x)/x off the overshoot, with x half the edge in radians of the ring, and the
+    overshoot is read in steps of INP, of which OUT moves 100/101.
+    """
+    figures = run(tmp_path, "settle", ["ratio", "overshoot_pct", "settle_ns"], gm=5, cout=COUT, fpole=second,
+                  isource=10, isink=10)
+    damping, natural = second_order(5, LOAD_FARADS + COUT, second)
+    decay = math.exp(-math.pi * damping / math.sqrt(1 - damping**2))
+    edge = natural * math.sqrt(1 - damping**2) * 1e-9 / 2
+    assert figures["overshoot_pct"] == pytest.approx(100 * decay * math.sin(edge) / edge * 100 / 101, abs=1)
+    assert figures["ratio"] == pytest.approx(decay**2, abs=0.03)
+
+
+def test_settle_limit_lies_between_the_two_cases():
+    ratios = [math.exp(-2 * math.pi * z / math.sqrt(1 - z**2))
+              for z, _ in (second_order(5, LOAD_FARADS + COUT, second) for second in (7.96e6, 28.1e6))]
+    assert ratios[0] > 0.5 > ratios[1]
+
+
+def test_settle_of_one_pole(tmp_path):
+    """gm 0.5 S into 20 ohm and 1 nF settles as one pole of tau = 1 / (11 x 2 pi x 7.96 MHz), 1.82 ns.
+
+    It reaches 1 % after 4.6 tau, 8.4 ns, from the middle of the 1 ns edge, without overshoot.
+    """
+    figures = run(tmp_path, "settle", ["ratio", "overshoot_pct", "settle_ns"], gm=GM, cout=COUT, isource=10,
+                  isink=10)
+    tau = LOAD_OHMS * (LOAD_FARADS + COUT) / (1 + GM * LOAD_OHMS)
+    assert figures["ratio"] == 0
+    assert figures["overshoot_pct"] == 0
+    assert figures["settle_ns"] == pytest.approx(1e9 * tau * math.log(100) + 0.5, abs=1)
+
+
+@pytest.mark.parametrize("second", [258e3, 199e3])
+def test_settle_counts_overshoots_from_five_percent(tmp_path, second):
+    """At a loop gain of 100 a slow second pole gives damping near 0.29 and 0.32.
+
+    The step's extremes alternate as d, -d^2, d^3 with d = exp(-pi z / sqrt(1 - z^2)), so the second overshoot
+    is d^3 of INP's step times 100/101, near 6.0 % and 4.0 %. The first reads a ratio of d^2 and the second,
+    under the bench's 5 % threshold, reads 0.
+    """
+    figures = run(tmp_path, "settle", ["ratio", "overshoot_pct", "settle_ns"], gm=5, cout=COUT, fpole=second,
+                  isource=10, isink=10)
+    damping, _ = second_order(5, LOAD_FARADS + COUT, second)
+    decay = math.exp(-math.pi * damping / math.sqrt(1 - damping**2))
+    assert figures["overshoot_pct"] == pytest.approx(100 * decay * 100 / 101, abs=1)
+    if decay**3 * 100 / 101 > 0.05:
+        assert figures["ratio"] == pytest.approx(decay**2, abs=0.02)
+    else:
+        assert figures["ratio"] == 0

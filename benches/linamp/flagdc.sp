@@ -1,7 +1,9 @@
 linamp DUTY against the sign of the OUT pin current, DC sweep
 
 * The switching-stage source follows OUT, so the OUT pin current is exactly iout
-* (v(ictl)), which source stepping ramps with the supplies.
+* (v(ictl)), which source stepping ramps with the supplies. It stops following
+* outside 0.1 V to VDD - 0.1 V, which leaves OUT its 20 ohm at the first Newton
+* step; without that the first step threw OUT to megavolts at -40 C.
 .param vout=1.65 iout=0 code=16
 .csparam vdd_half={vdd/2}
 
@@ -18,7 +20,7 @@ Vt0 t0 0 {1.2*(code-2*floor(code/2))}
 Rload out 0 20
 Cload out 0 50p
 Viout ictl 0 {iout}
-Bsw 0 out I = v(out)/20 - v(ictl)
+Bsw 0 out I = max(min(v(out), {vdd} - 0.1), 0.1)/20 - v(ictl)
 
 Xdut vdd vddp 0 inp out out iref t4 t3 t2 t1 t0 duty imon linamp
 
@@ -27,6 +29,8 @@ Xdut vdd vddp 0 inp out out iref t4 t3 t2 t1 t0 duty imon linamp
 * at which DUTY first changes is printed beside it, the sweep's end when it
 * never does.
 .control
+* transient operating point in 10 ns steps when the others fail; 100 ns failed at -40 C
+optran 1 1 1 10n 20u 0
 dc viout -0.005 0.005 0.0001
 let duty = v(duty)
 let sweep = v(ictl)

@@ -1,9 +1,10 @@
 linamp loop gain by Tian probe, and the follower response
 
-* The switching-stage source follows OUT, so the OUT pin current is iout. Its
-* iout comes from a source so that source stepping ramps it with the supplies.
-* In the AC runs 1 F in series with 20 ohm cancels its small-signal part, which
-* freezes it at its operating point, and the load is seen alone.
+* The switching-stage source is a constant current at vout/20 less iout, so
+* the AC runs see the 20 ohm load alone. The OUT pin current then differs from
+* iout by the offset over 20 ohm, some 0.05 mA. A source that follows OUT would
+* leave OUT without DC conductance at the first Newton step, and at -40 C the
+* operating point then failed.
 .param vout=1.65 iout=0 code=16
 
 Vdd vdd 0 {vdd}
@@ -18,10 +19,7 @@ Vt1 t1 0 {1.2*(floor(code/2)-2*floor(code/4))}
 Vt0 t0 0 {1.2*(code-2*floor(code/2))}
 Rload out 0 20
 Cload out 0 50p
-Viout ictl 0 {iout}
-Bsw 0 out I = v(out)/20 - v(ictl)
-Chold out hold 1
-Rhold hold 0 20
+Isw 0 out dc {vout/20 - iout}
 
 * Tian probe in the INN wire: OUT drives the probe, which drives INN
 Vprobe inn out dc 0 ac 0
@@ -30,6 +28,8 @@ Iprobe 0 out dc 0 ac 0
 Xdut vdd vddp 0 inp inn out iref t4 t3 t2 t1 t0 duty imon linamp
 
 .control
+* transient operating point in 10 ns steps when the others fail; 100 ns failed at -40 C
+optran 1 1 1 10n 20u 0
 alter @vprobe[acmag] = 1
 ac dec 40 1 10g
 set voltage_run = $curplot

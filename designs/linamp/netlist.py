@@ -43,6 +43,7 @@ SIZES = {
     "ncasd_w": 0.5,
     "ea_bottom": (2, 2),
     "ea_cascode_l": 0.5,
+    "recv_l": 1,
     "cm1_side": 22.3,
     "cm2_side": 25.8,
 }
@@ -117,7 +118,7 @@ DAC_SWITCH = dict(w=2, l=0.45)
 
 def bias(parts):
     block = Block(parts, "BIAS", ["VDD", "VSS", "IREF", "NBIAS", "PBIAS", "NCAS", "PCAS", "NCASD", "PCASD",
-                                  "VREF", "PCG", "NCG"])
+                                  "VREF", "VSW", "PCG", "NCG"])
     # IREF into the master diode, which is the DAC's unit with its switch held on, and the PMOS master from a
     # 10 uA copy
     block.nmos("MN0", "la_dac_15", "IREF", "IREF", "SR", 15, **DAC_UNIT)
@@ -138,8 +139,11 @@ def bias(parts):
     block.nmos("MN6", "la_nbias1", "PCASD", "NBIAS", "VSS", 1, **NUNIT)
     block.pmos("MP5", "la_pcasd", "PCASD", "PCASD", "VDD", 1, w=5, l=SIZES["pcasd_l"])
 
-    # the drivers' reference and the input tail switch, half of VDD
+    # the drivers' reference and the input tail switch's gate, each half of VDD from a divider of its own: the
+    # switch's gate capacitance couples the input common mode from the tail, which on a shared VREF reached
+    # the drivers as a differential input (0.23 of the follower's input at 10 MHz, ss, 125 C, 0.5 V)
     block.add("RREF", "la_rref", "rppd", ["VDD", "VREF", "VREF", "VSS", "VSS"], w=0.5, l=20, pattern="ABBAABBA")
+    block.add("RSW", "la_rref", "rppd", ["VDD", "VSW", "VSW", "VSS", "VSS"], w=0.5, l=20, pattern="ABBAABBA")
 
     # output cascode gates held at the far rails
     block.nmos("MN7", "la_tie_n", "PCG", "VDD", "VSS", 1, w=1, l=0.6)
@@ -148,12 +152,12 @@ def bias(parts):
 
 
 def ea(parts):
-    block = Block(parts, "EA", ["VDD", "VSS", "INP", "INN", "E", "PBIAS", "NCAS", "PCAS", "VREF"])
-    # PMOS tail, steered to the NMOS pair above VREF
+    block = Block(parts, "EA", ["VDD", "VSS", "INP", "INN", "E", "PBIAS", "NCAS", "PCAS", "VSW"])
+    # PMOS tail, steered to the NMOS pair above VSW
     block.pmos("MTP", f"la_pbias{SIZES['ea_tail']}", "TP", "PBIAS", "VDD", SIZES["ea_tail"], **PUNIT)
     block.add("PP", "la_ea_ppair", "pair", ["FNA", "FNB", "INN", "INP", "TP", "TP"], ring=True,
               device=PHV, n=SIZES["ea_ppair_units"], w=10, l=1, rows=2)
-    block.pmos("MSW", "la_ea_switch", "SW", "VREF", "TP", 16, w=5, l=1, b="TP")
+    block.pmos("MSW", "la_ea_switch", "SW", "VSW", "TP", 16, w=5, l=1, b="TP")
     block.nmos("MSD", "la_ea_tail", "SW", "SW", "VSS", 2, w=5, l=2)
     block.nmos("MTN", "la_ea_tail", "TN", "SW", "VSS", 2, w=5, l=2)
     block.add("NP", "la_ea_npair", "pair", ["FPA", "FPB", "INN", "INP", "TN", "VSS"], ring=True,
@@ -218,7 +222,7 @@ def sense(parts):
     block.pmos("MLP1", "la_reg_pload", "LP", "LP", "VDD", 2, w=5, l=2)
     block.pmos("MLP2", "la_reg_pload", "AP", "LP", "VDD", 2, w=5, l=2)
     block.pmos("MPASSP", "la_pass_p", "GSP", "AP", "SDP", 8, w=10, l=0.5, b="SDP")
-    block.nmos("MRP", "la_recv_n", "GSP", "GSP", "VSS", 8, w=10, l=2)
+    block.nmos("MRP", "la_recv_n", "GSP", "GSP", "VSS", 8, w=10, l=SIZES["recv_l"])
 
     # NMOS side: X and SX shifted up by PMOS followers into an NMOS pair, whose output reaches the pass gate
     # near VDD; the NMOS pass after SD feeds the receiving PMOS diode
@@ -232,17 +236,17 @@ def sense(parts):
     block.pmos("MLN1", "la_reg_pload", "LN", "LN", "VDD", 2, w=5, l=2)
     block.pmos("MLN2", "la_reg_pload", "AN", "LN", "VDD", 2, w=5, l=2)
     block.nmos("MPASSN", "la_pass_n", "GSN", "AN", "SDN", 8, w=10, l=0.5)
-    block.pmos("MRN", "la_recv_p", "GSN", "GSN", "VDD", 16, w=10, l=2)
+    block.pmos("MRN", "la_recv_p", "GSN", "GSN", "VDD", 16, w=10, l=SIZES["recv_l"])
     return block
 
 
 def xover(parts):
     block = Block(parts, "XOVER", ["VDD", "VSS", "GSP", "GSN", "Q", "NBIAS", "PBIAS", "PUSHP", "PULLP", "PUSHN", "PULLN"])
     # the sensed currents, each clipped near 40 uA: a = min(Ip, 40u) on PA, b = min(In, 40u) on NB
-    block.nmos("MAC", "la_recv_n", "CA", "GSP", "VSS", 8, w=10, l=2)
+    block.nmos("MAC", "la_recv_n", "CA", "GSP", "VSS", 8, w=10, l=SIZES["recv_l"])
     block.pmos("MCLP", "la_clip_p", "CA", "VCLP", "PA", 2, w=5, l=1)
     block.pmos("MPA", "la_xo_pdiode", "PA", "PA", "VDD", 4, w=5, l=1)
-    block.pmos("MBC", "la_recv_p", "CB", "GSN", "VDD", 16, w=10, l=2)
+    block.pmos("MBC", "la_recv_p", "CB", "GSN", "VDD", 16, w=10, l=SIZES["recv_l"])
     block.nmos("MCLN", "la_clip_n", "CB", "VCLN", "NB", 2, w=5, l=1)
     block.nmos("MNB", "la_xo_ndiode", "NB", "NB", "VSS", 4, w=5, l=1)
 
@@ -290,8 +294,8 @@ def dac(parts):
 def flag(parts):
     block = Block(parts, "FLAG", ["VDD", "VSS", "GSP", "GSN", "DUTY"])
     # F is pulled high by the NMOS-side copy and low by the PMOS-side copy
-    block.pmos("MFN", "la_recv_p", "F", "GSN", "VDD", 16, w=10, l=2)
-    block.nmos("MFP", "la_recv_n", "F", "GSP", "VSS", 8, w=10, l=2)
+    block.pmos("MFN", "la_recv_p", "F", "GSN", "VDD", 16, w=10, l=SIZES["recv_l"])
+    block.nmos("MFP", "la_recv_n", "F", "GSP", "VSS", 8, w=10, l=SIZES["recv_l"])
     previous = "F"
     for stage, node in enumerate(("F1", "F2", "DUTY")):
         block.nmos(f"MIN{stage}", "la_inv_n", node, previous, "VSS", 1, w=2, l=0.6)
@@ -302,7 +306,7 @@ def flag(parts):
 
 def imon(parts):
     block = Block(parts, "IMON", ["VDD", "VSS", "GSP", "IMON", "PBIAS"])
-    block.nmos("MC", "la_recv_n", "IM", "GSP", "VSS", 8, w=10, l=2)
+    block.nmos("MC", "la_recv_n", "IM", "GSP", "VSS", 8, w=10, l=SIZES["recv_l"])
     block.add("MIR", "la_imon_mirror", "mirror", ["IM", "IMON", "PBIAS", "VDD", "VDD"],
               device=PHV, w=10, l=1, ratio=1, units=2, current_ma=1.0)
     return block
@@ -313,8 +317,8 @@ def blocks(parts):
     trims = [f"TRIM[{bit}]" for bit in range(4, -1, -1)]
     made = {
         "BIAS": (bias(parts), ["VDD", "VSS", "IREF", "NBIAS", "PBIAS", "NCAS", "PCAS", "NCASD", "PCASD", "VREF",
-                               "PCG", "NCG"]),
-        "EA": (ea(parts), ["VDD", "VSS", "INP", "INN", "E", "PBIAS", "NCAS", "PCAS", "VREF"]),
+                               "VSW", "PCG", "NCG"]),
+        "EA": (ea(parts), ["VDD", "VSS", "INP", "INN", "E", "PBIAS", "NCAS", "PCAS", "VSW"]),
         "DRVP": (driver(parts, "DRVP", "PG", SIZES["drvp_tail"], SIZES["drvp_units"]), ["VDD", "VSS", "E", "VREF", "PG", "PUSHP", "PULLP", "NBIAS",
                                                      "NCASD", "PCASD"]),
         "DRVN": (driver(parts, "DRVN", "NG", SIZES["drvn_tail"], SIZES["drvn_units"]), ["VDD", "VSS", "E", "VREF", "NG", "PUSHN", "PULLN", "NBIAS",

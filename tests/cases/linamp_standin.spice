@@ -1,7 +1,7 @@
 * behavioural stand-in for linamp with set figures
 .subckt linamp VDD VDDP VSS INP INN OUT IREF TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] DUTY IMON
 + params: gm=0.5 isource=0.15 isink=0.15 vos=0 rin=1e12 rout=1e12 cout=0 fpole=1e15
-+ trip=0 invert=0 iq=3e-3 icross=2e-3 imon=0.2e-3
++ trip=0 invert=0 drift=0 iq=3e-3 icross=2e-3 imon=0.2e-3 vdd_cap=0 vddp_cap=0
 
 * input and extra pole
 Rin INN VSS {rin}
@@ -14,14 +14,18 @@ Bout VDDP drive I = v(lag,VSS) > 0 ? isource*tanh(gm*v(lag,VSS)/isource) : isink
 Rout drive VSS {rout}
 Cout drive VSS {cout}
 
+* supply coupling into the output
+Cvdd VDD drive {vdd_cap}
+Cvddp VDDP drive {vddp_cap}
+
 * body diodes of the output devices, which hold OUT near the rails past the limits
 Dlow VSS drive body
 Dhigh drive VDDP body
 .model body d
 
-* duty flag on the OUT pin current
+* duty flag on the OUT pin current, its trip moved by drift for each volt of OUT above mid supply
 Vsense drive OUT 0
-Bduty DUTY VSS V = v(VDD,VSS)*(0.5 + (0.5 - invert)*tanh((i(Vsense) - trip)/1u))
+Bduty DUTY VSS V = v(VDD,VSS)*(0.5 + (0.5 - invert)*tanh((i(Vsense) - trip - drift*(v(OUT,VSS) - v(VDD,VSS)/2))/1u))
 
 * supplies
 Iquiet VDD VSS {iq - imon}

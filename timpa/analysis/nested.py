@@ -120,6 +120,18 @@ def minor_polynomials(loop):
     return numerator, filtered * yp * yn
 
 
+def minor_gain_closed(loop):
+    """The minor loop's gain at DC with OUT held by the major loop and E free.
+
+    Holding OUT holds the difference of the two output currents, so E moves both gates until the currents change
+    alike, and the sensed current changes by the same amount whichever side it is taken from:
+    T = k_P k_N (a_P g_dN + a_N g_dP) / (k_P g_dP + k_N g_dN), with k = g_m / g at each gate.
+    """
+    k_p = loop.gm_p / loop.g_pg
+    k_n = loop.gm_n / loop.g_ng
+    return k_p * k_n * (loop.a_p * loop.gd_n + loop.a_n * loop.gd_p) / (k_p * loop.gd_p + k_n * loop.gd_n)
+
+
 def evaluate(numerator, denominator):
     def function(frequency):
         p = 2j * math.pi * frequency / SCALE

@@ -1,16 +1,21 @@
 import math
 from pathlib import Path
 
-from timpa import spice
+from timpa import probe, spice
 from timpa.analysis import nested
-from timpa.analysis.grid import shares
+from timpa.analysis.grid import IOUTS, VOUTS, shares
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build/linamp/linamp.spice"
-LOOP_BENCH = ROOT / "benches/linamp/loop.sp"
+BENCHES = ROOT / "benches/linamp"
+DEFAULTS = ".param vout=1.65 iout=0 code=16"
 
-# the convergence shunt of the linamp sign-off's [spice] options
+# the convergence shunt of the linamp sign-off's [spice] options, which every node of the model carries too
 OPTIONS = ".option rshunt=1e8"
+SHUNT = 1e-8
+
+# the driver bench's OUT must sit within this of vout, or its operating point is not the follower's
+SETTLED = 0.02
 
 # the XOVER injection copies over its diode, times the drivers' 1:3 mirrors, over the 1:100 sense
 MINOR_GAIN = 2 / 4 * 3 / 100
@@ -49,7 +54,7 @@ DEVICES = {
     "mnc": [("xpower.xmn.xcore.xm2", NMOS)],
     "mn_sense": [("xpower.xmn.xcore.xm3", NMOS)],
 }
-QUANTITIES = ("gm", "gds", "gmb", "cgg", "cdd")
+QUANTITIES = ("gm", "gds", "gmb", "cgg", "cdd", "cgdol", "cgsol")
 
 
 class SchematicError(Exception):
@@ -78,10 +83,12 @@ def follower(vout, iout_ma, netlist=NETLIST):
         "Vt0 t0 0 0",
         "Rload out 0 20",
         "Viout ictl 0 {iout}",
-        "Bsw 0 out I = v(out)/20 - v(ictl)",
+        "Bsw 0 out I = max(min(v(out), {vdd} - 0.1), 0.1)/20 - v(ictl)",
         "Xdut vdd vddp 0 inp out out iref t4 t3 t2 t1 t0 duty imon linamp",
         ".control",
+        "optran 1 1 1 10n 20u 0",
         "op",
+        "print all",
     ]
 
 
@@ -113,6 +120,16 @@ def cascode_output(values, cascode, below):
     return gds * below / (total(values, cascode, "gm") + total(values, cascode, "gmb") + gds + below)
 
 
+def gate(values, role, cascode=None):
+    """A device's gate capacitance with its overlaps, which the kit's cgg leaves out, and the Miller share of
+    its gate-drain overlap where its drain is a cascode's source."""
+    capacitance = sum(total(values, role, name) for name in ("cgg", "cgdol", "cgsol"))
+    if cascode is not None:
+        node = total(values, role, "gds") + sum(total(values, cascode, name) for name in ("gm", "gmb", "gds"))
+        capacitance += total(values, role, "cgdol") * total(values, role, "gm") / node
+    return capacitance
+
+
 def stack(values, main, cascode):
     """Transconductance from the gate and output conductance of a main device under its cascode."""
     gm1, gds1 = total(values, main, "gm"), total(values, main, "gds")
@@ -125,24 +142,24 @@ def loop_from(values, iout_ma):
     """The nested loop with the small-signal values of the schematic at one operating point."""
     g_e = (cascode_output(values, "ea_pcas", total(values, "ea_top", "gds") + total(values, "ea_n_out", "gds"))
            + cascode_output(values, "ea_ncas", total(values, "ea_bottom", "gds") + total(values, "ea_p_out", "gds")))
-    c_e = (total(values, "drvp_in", "cgg") + total(values, "drvn_in", "cgg")
+    c_e = (gate(values, "drvp_in") + gate(values, "drvn_in")
            + total(values, "ea_pcas", "cdd") + total(values, "ea_ncas", "cdd"))
     gm_p, go_p = stack(values, "mp", "mpc")
     gm_n, go_n = stack(values, "mn", "mnc")
     w_p, w_n = shares(iout_ma)
     return nested.Loop(
         gm_ea=total(values, "ea_n", "gm") + total(values, "ea_p", "gm"),
-        g_e=g_e,
+        g_e=g_e + SHUNT,
         c_e=c_e,
         gd_p=3 * total(values, "drvp_in", "gm"),
         g_pg=cascode_output(values, "drvp_push_cas", total(values, "drvp_push", "gds"))
-        + cascode_output(values, "drvp_pull_cas", total(values, "drvp_pull", "gds")),
-        c_pg=total(values, "mp", "cgg") + total(values, "mp_sense", "cgg")
+        + cascode_output(values, "drvp_pull_cas", total(values, "drvp_pull", "gds")) + SHUNT,
+        c_pg=gate(values, "mp", "mpc") + gate(values, "mp_sense")
         + total(values, "drvp_push_cas", "cdd") + total(values, "drvp_pull_cas", "cdd"),
         gd_n=3 * total(values, "drvn_in", "gm"),
         g_ng=cascode_output(values, "drvn_push_cas", total(values, "drvn_push", "gds"))
-        + cascode_output(values, "drvn_pull_cas", total(values, "drvn_pull", "gds")),
-        c_ng=total(values, "mn", "cgg") + total(values, "mn_sense", "cgg")
+        + cascode_output(values, "drvn_pull_cas", total(values, "drvn_pull", "gds")) + SHUNT,
+        c_ng=gate(values, "mn", "mnc") + gate(values, "mn_sense")
         + total(values, "drvn_push_cas", "cdd") + total(values, "drvn_pull_cas", "cdd"),
         gm_p=gm_p,
         go_p=go_p,
@@ -170,35 +187,96 @@ def cmim_pf(key):
     return 2 * side * side * 1.5e-3
 
 
-def loop_deck(vout, iout_ma, netlist=NETLIST):
-    text = LOOP_BENCH.read_text()
-    title, body = text.split("\n", 1)
-    body = body.replace(".param vout=1.65 iout=0 code=16", f".param vout={vout} iout={iout_ma / 1000} code=16")
-    if f".param vout={vout}" not in body:
-        raise SchematicError(f"{LOOP_BENCH}: no .param line with the vout, iout and code defaults")
+def bench_deck(bench, vout, iout_ma, netlist):
+    """A linamp bench at vout and iout_ma on netlist, with its title line apart."""
+    path = BENCHES / f"{bench}.sp"
+    title, body = path.read_text().split("\n", 1)
+    if body.count(DEFAULTS) != 1:
+        raise SchematicError(f"{path}: no .param line with the vout, iout and code defaults")
+    body = body.replace(DEFAULTS, f".param vout={vout} iout={iout_ma / 1000} code=16")
     return "\n".join([OPTIONS, f".include {netlist}", body]), title
 
 
+TOP_NODES = ("vdd", "vddp", "inp", "iref", "imon", "out", "duty")
+
+
+def nodesets(log, extra):
+    """.nodeset lines for every node of the DUT and the bench's top nodes in an op deck's log of print all.
+
+    extra maps a new node of a probed copy to the node whose voltage it starts from.
+    """
+    voltages = {}
+    for line in Path(log).read_text().splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=" or "#" in words[0]:
+            continue
+        if words[0].startswith("xdut.") or words[0] in TOP_NODES:
+            try:
+                voltages[words[0]] = float(words[2])
+            except ValueError:
+                raise SchematicError(f"{log}: {line.strip()!r} is not a node voltage") from None
+    if "out" not in voltages or "xdut.e" not in voltages:
+        raise SchematicError(f"{log}: no node voltages printed")
+    for new, old in extra.items():
+        if old not in voltages:
+            raise SchematicError(f"{log}: no voltage of {old} for {new}")
+        voltages[new] = voltages[old]
+    return [f".nodeset v({node})={value:.9g}" for node, value in voltages.items()]
+
+
+def probed(netlist, folder, change):
+    """A copy of netlist in folder with a probe put in by change."""
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        text = change(Path(netlist).read_text())
+    except probe.ProbeError as error:
+        raise SchematicError(f"{netlist}: {error}") from None
+    path = folder / "probed.spice"
+    path.write_text(text)
+    return path
+
+
 def compare(corner, temp, vout, iout_ma, folder, netlist=NETLIST):
-    """Hand analysis on the schematic's operating point against the loop bench, at one condition."""
+    """Hand analysis on the schematic's operating point against the loop, driver and minor-loop benches."""
     if not Path(netlist).is_file():
         raise SchematicError(f"{netlist}: no such netlist; run make")
-    folder = Path(folder)
+
+    # ngspice runs in each deck's own folder, so the netlist and the probed copies are named from the root
+    netlist = Path(netlist).resolve()
+    folder = Path(folder).resolve()
     head = spice.header(corner, temp)
     deck = "\n".join(["linamp operating point for the hand analysis", head, op_deck(vout, iout_ma, netlist)])
     values = spice.run(deck, folder / "op", names())
     loop = loop_from(values, iout_ma)
     hand = nested.analyse(loop)
-    body, title = loop_deck(vout, iout_ma, netlist)
-    bench = spice.run("\n".join([title, head, body]), folder / "loop",
-                      ["ugf_mhz", "pm_deg", "f3db_mhz"])
+
+    def bench(name, names, path=netlist, start=()):
+        body, title = bench_deck(name, vout, iout_ma, path)
+        return spice.run("\n".join([title, head, *start, body]), folder / name, names)
+
+    # the driver bench holds OUT and QI with 1 F, which a transient operating point would not charge, so it
+    # starts from the follower's own operating point
+    start = nodesets(folder / "op/run.log", {"xdut.ep": "xdut.e", "xdut.en": "xdut.e", "xdut.xxover.qi": "xdut.q"})
+    major = bench("loop", ["ugf_mhz", "pm_deg", "f3db_mhz"])
+    driver = bench("driver", ["driver_p_khz", "driver_n_khz", "out_v"],
+                   probed(netlist, folder / "driver", probe.driver_inputs), start)
+    if abs(driver["out_v"] - vout) > SETTLED:
+        raise SchematicError(f"{folder / 'driver'}: OUT sits at {driver['out_v']:.4f} V, not at {vout} V")
+    minor = bench("minor", ["gain", "pm_deg"], probed(netlist, folder / "minor", probe.minor_tian))
     return {
         "hand_ugf_mhz": hand["ugf_hz"] / 1e6,
         "hand_pm_deg": hand["pm_deg"],
         "hand_f3db_mhz": hand["f3db_hz"] / 1e6,
-        "bench_ugf_mhz": bench["ugf_mhz"],
-        "bench_pm_deg": bench["pm_deg"],
-        "bench_f3db_mhz": bench["f3db_mhz"],
+        "hand_driver_p_khz": hand["driver_p_hz"] / 1e3,
+        "hand_driver_n_khz": hand["driver_n_hz"] / 1e3,
+        "hand_minor_gain": nested.minor_gain_closed(loop),
+        "bench_ugf_mhz": major["ugf_mhz"],
+        "bench_pm_deg": major["pm_deg"],
+        "bench_f3db_mhz": major["f3db_mhz"],
+        "bench_driver_p_khz": driver["driver_p_khz"],
+        "bench_driver_n_khz": driver["driver_n_khz"],
+        "bench_minor_gain": minor["gain"],
+        "bench_minor_pm_deg": minor["pm_deg"],
         "loop": loop,
     }
 
@@ -208,3 +286,118 @@ def within(first, second, factor):
     if not (first > 0 and second > 0) or math.isinf(first) or math.isinf(second):
         return False
     return max(first, second) / min(first, second) <= factor
+
+
+# each hand figure against its bench figure, and the factor within which they must agree
+PAIRS = [
+    ("ugf_mhz", "unity-gain frequency"),
+    ("pm_deg", "phase margin"),
+    ("driver_p_khz", "PMOS driver pole"),
+    ("driver_n_khz", "NMOS driver pole"),
+    ("minor_gain", "minor-loop gain"),
+]
+FACTOR = 1.5
+
+
+def misses(result, factor=FACTOR):
+    """The figures of one condition whose hand and bench values are not within factor; all of them if it failed."""
+    if "error" in result:
+        return [name for name, _ in PAIRS]
+    return [name for name, _ in PAIRS if not within(result[f"hand_{name}"], result[f"bench_{name}"], factor)]
+
+
+def conditions():
+    return [(corner, temp, vout, iout) for corner in spice.CORNERS for temp in spice.TEMPERATURES
+            for vout in VOUTS for iout in IOUTS]
+
+
+def sweep(folder, netlist=NETLIST, workers=6):
+    """compare() at every condition of rows 1 and 2, in parallel runs of one thread each."""
+    from concurrent.futures import ThreadPoolExecutor
+    folder = Path(folder)
+
+    def one(condition):
+        corner, temp, vout, iout = condition
+        row = {"corner": corner, "temp": temp, "vout": vout, "iout_ma": iout}
+        try:
+            result = compare(corner, temp, vout, iout, folder / f"{corner}_{temp}_{vout}_{iout:g}", netlist)
+        except (SchematicError, spice.SpiceError, nested.AnalysisError, ValueError) as error:
+            return {**row, "error": str(error)}
+        result.pop("loop")
+        return {**row, **result}
+
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(one, conditions()))
+
+
+def table(rows):
+    header = ["Corner", "Temp (C)", "Vout (V)", "Iout (mA)"]
+    for name, _ in PAIRS:
+        header += [f"{name} hand", f"{name} bench"]
+    header.append("Outside 1.5")
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - " + "\n     - ".join(header)]
+    for row in rows:
+        cells = [row["corner"], f"{row['temp']}", f"{row['vout']:g}", f"{row['iout_ma']:g}"]
+        if "error" in row:
+            cells += ["", ""] * len(PAIRS) + [f"not measured: {row['error']}"]
+            lines.append("   * - " + "\n     - ".join(cells))
+            continue
+        for name, _ in PAIRS:
+            cells += [f"{row['hand_' + name]:.3g}", f"{row['bench_' + name]:.3g}"]
+        cells.append(", ".join(misses(row)) or "none")
+        lines.append("   * - " + "\n     - ".join(cells))
+    return "\n".join(lines)
+
+
+def document(rows, command):
+    def where(row):
+        return f"{row['corner']}, {row['temp']} C, {row['vout']:g} V, {row['iout_ma']:g} mA"
+
+    text = [f".. generated by {command}; edit the generator or its inputs, not this file", ""]
+    failed = [row for row in rows if "error" in row]
+    measured = [row for row in rows if "error" not in row]
+    if not measured:
+        raise SchematicError(f"no condition was measured; the first: {failed[0]['error']}")
+    sentences = [f"{len(failed)} of {len(rows)} conditions could not be measured."] if failed else []
+    for name, words in PAIRS:
+        ratios = [max(row[f"hand_{name}"], row[f"bench_{name}"]) / min(row[f"hand_{name}"], row[f"bench_{name}"])
+                  if within(row[f"hand_{name}"], row[f"bench_{name}"], math.inf) else math.inf for row in measured]
+        worst = max(range(len(measured)), key=lambda index: ratios[index])
+        outside = sum(1 for ratio in ratios if ratio > FACTOR)
+        sentences.append(f"The {words} agrees within a factor of {ratios[worst]:.2f} at worst "
+                         f"({where(measured[worst])}), and {outside} of {len(measured)} measured conditions are "
+                         f"outside {FACTOR:g}.")
+    text += [" ".join(sentences), "", table(rows), ""]
+    return "\n".join(text)
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    parser = argparse.ArgumentParser(prog="python3 -m timpa.analysis.schematic",
+                                     description="The hand analysis against ngspice at every condition of rows 1 and 2.")
+    parser.add_argument("netlist", help="the linamp schematic netlist")
+    parser.add_argument("folder", help="a folder for the runs, emptied of nothing")
+    parser.add_argument("output", help="the reStructuredText fragment to write")
+    parser.add_argument("--workers", type=int, default=6)
+    arguments = parser.parse_args(argv)
+    try:
+        rows = sweep(arguments.folder, arguments.netlist, arguments.workers)
+    except (SchematicError, spice.SpiceError, nested.AnalysisError, ValueError) as error:
+        print(f"schematic: {error}", file=sys.stderr)
+        return 1
+    command = f"python3 -m timpa.analysis.schematic {arguments.netlist} {arguments.folder} {arguments.output}"
+    try:
+        Path(arguments.output).write_text(document(rows, command))
+    except SchematicError as error:
+        print(f"schematic: {error}", file=sys.stderr)
+        return 1
+    outside = [row for row in rows if misses(row)]
+    failed = [row for row in rows if "error" in row]
+    print(f"{len(rows)} conditions, {len(outside)} with a figure outside a factor of {FACTOR:g}, "
+          f"{len(failed)} not measured")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

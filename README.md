@@ -7,7 +7,7 @@ Timpa is a Python library of analog layout primitives for the IHP SG13G2 process
 A fresh machine needs Python 3.11 with pip, GNU Make, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff` on the PATH, which runs KLayout, Magic, Netgen and ngspice. Install the package and its test dependencies from the clone:
 
 ```
-python3 -m pip install -e '.[test]'
+python3 -m pip install -e '.[test,plot]'
 ```
 
 ## Commands
@@ -18,6 +18,8 @@ python3 -m pip install -e '.[test]'
 | `make characterise` | runs the HV device and output-stack characterisation benches and writes `doc/devices.rst`, `doc/output_stage.rst` and `doc/output_stage.csv` (about 30 s on 6 processes) |
 | `make grid` | evaluates the loop model of `linamp` over every condition of rows 1 and 2 and writes `doc/loop_grid.rst` |
 | `make sizes` | writes the device-size table of the `linamp` datasheet, `doc/linamp_sizes.rst` |
+| `make hand` | holds the hand analysis against the loop, driver and minor-loop benches on the `linamp` schematic at every condition of rows 1 and 2 and writes `doc/loop_schematic.rst` (about 40 core-minutes, 7 minutes on 8 cores) |
+| `make plots` | writes the datasheet's plots `doc/linamp_loop_tt.png` and `doc/linamp_offset.png` (needs `pip install -e '.[plot]'` and a full-form sign-off run for the offset samples) |
 | `make check` | runs the tests (`make test`), the guard-ring check (`make guard`), `signoff run` on each CI configuration (`signoff/primitives.toml` and `signoff/linamp.toml`, `make signoff`), which prints `signoff/pending`, the wiring check of the power arrays (`make wiring`), the mismatch check of the pairs (`make mismatch`) and the hand check of the passive arrays (`make passives`) |
 
 `.ci/run` installs the package, runs `make` and `make check`, and prints the wall time of each step.
@@ -249,11 +251,13 @@ The stretch row takes the worst array in each sample, which in every one of the 
 
 `designs/linamp/netlist.py` composes the `linamp` schematic from the primitives' subcircuits, one subcircuit for each block of the plan's topology (BIAS, EA, DRVP, DRVN, COMP, POWER, SENSE, XOVER, DAC, FLAG, IMON), and `make` writes `build/linamp/linamp.spice` and `build/linamp/linamp.pins`. The netlister refuses a top whose ports are not in the order of the pin table, a block left out or not in the topology, a primitive that the library does not have, and any parameter that a primitive refuses (such as the device `nokit`), each with an error that names it. The sizes that the sizing study moves are kept together in its `SIZES`.
 
-The benches are plain ngspice decks in `benches/linamp/` (loop, drive, quiescent, offset, untrimmed, flagdc). `signoff/linamp.toml` (the CI form) and `signoff/linamp_full.toml` each include their locked limits and `signoff/linamp.common.toml`, which holds the cell, the benches and the simulator option. Until the layout exists signoff holds every row's schematic item on this netlist. `tests/test_linamp_benches.py` runs each deck on a behavioural stand-in of known figures, and `tests/test_linamp_loop.py` holds the hand analysis, fed with the schematic's operating point, against the loop bench at tt, 27 C, 1.65 V and zero current. `doc/linamp.rst` is the datasheet.
+The benches are plain ngspice decks in `benches/linamp/`: loop, drive, quiescent, offset, untrimmed, flagdc, flag, settle, slew and psrr. The minor-loop bench `minor` is a command: `benches/linamp/minor.py` puts a Tian probe into the gate line of XOVER's injection copies in a copy of signoff's netlist (`timpa.probe`) and runs `minor.sp` on it. `signoff/linamp.toml` (the CI form) and `signoff/linamp_full.toml` each include their locked limits and `signoff/linamp.common.toml`, which holds the cell, the benches and the simulator option. The design's own rows (the minor loop's gain and phase margin, and the ringing after a small step) and the idle-ringing fault are in the two configurations themselves. Until the layout exists signoff holds every row's schematic item on this netlist.
+
+`tests/test_linamp_benches.py`, `tests/test_linamp_minor.py`, `tests/test_linamp_flag.py` and `tests/test_linamp_stretch.py` run each deck on behavioural stand-ins of known figures. `tests/test_linamp_flag.py` also compares DUTY with the main devices' own currents on the schematic, and applies `tests/faults/flag_inputs_swapped.patch` to a copy to see both flag rows fail. `tests/test_linamp_loop.py` holds the hand analysis against the loop, driver and minor-loop benches on the schematic at tt, 27 C, 1.65 V, zero current and at ss, 125 C, 0.5 V, +100 mA. `doc/linamp.rst` is the datasheet.
 
 ## Hand analysis and characterisation
 
-`timpa.analysis` holds the small-signal model with which `linamp` is sized. `timpa.analysis.reference` evaluates the reference design's two-stage Miller loop on its stated values, and `python3 -m timpa.analysis.reference` prints its figures. `timpa.analysis.nested` writes the nested Miller loop of `linamp` (error amplifier, two drivers, two output stacks, Cm1 and Cm2, the 20 ohm parallel 50 pF load and the minor loop) as closed-form polynomials in s and gives the unity-gain frequency, phase margin, open- and closed-loop poles, follower bandwidth, driver poles and the minor loop's gain and phase margin. `timpa.analysis.nodal` solves the same network by nodal analysis, and the tests hold the two together. `timpa.analysis.grid` feeds the model with the first choice of the loop (`designs/linamp/loop.toml`) and the output stacks' figures at each corner, temperature, vout and iout, and refuses a choice or operating-point file that it cannot read in full.
+`timpa.analysis` holds the small-signal model with which `linamp` is sized. `timpa.analysis.reference` evaluates the reference design's two-stage Miller loop on its stated values, and `python3 -m timpa.analysis.reference` prints its figures. `timpa.analysis.nested` writes the nested Miller loop of `linamp` (error amplifier, two drivers, two output stacks, Cm1 and Cm2, the 20 ohm parallel 50 pF load and the minor loop) as closed-form polynomials in s and gives the unity-gain frequency, phase margin, open- and closed-loop poles, follower bandwidth, driver poles and the minor loop's gain and phase margin. `timpa.analysis.nodal` solves the same network by nodal analysis, and the tests hold the two together. `timpa.analysis.grid` feeds the model with the first choice of the loop (`designs/linamp/loop.toml`) and the output stacks' figures at each corner, temperature, vout and iout, and refuses a choice or operating-point file that it cannot read in full. `timpa.analysis.schematic` builds the same model from an operating point of the `linamp` schematic (the gm, gds, gmb and capacitances of its devices, with the gate overlaps that the kit's cgg leaves out) and holds its unity-gain frequency, phase margin, driver poles and minor-loop gain against the loop bench, an open-loop AC of each driver (`benches/linamp/driver.sp`) and the minor-loop bench; `python3 -m timpa.analysis.schematic` does so at every condition of rows 1 and 2 (`make hand`).
 
 The characterisation benches in `benches/devices/` run ngspice through `timpa.spice`, which writes the kit's model libraries for a corner, runs one thread per deck in a folder of its own, and fails when ngspice fails, reports an error or a failed measure, or leaves a figure unprinted or not finite. `characterise.py` measures the HV devices' drive, bias point, gm, gate capacitance and pair mismatch at tt, ss and ff at -40, 27 and 125 C. `stack.py` measures the planned output stacks alone at every corner, temperature, vout and iout, checks each main device at its row 3 end point at ss and 125 C, and searches for the smallest stack that meets the bounds.
 
