@@ -386,6 +386,8 @@ The minor-loop gain at 125 C is set by the drivers' output conductance. At ff, 1
 
 None reaches 30 at ff, 125 C, because the headroom given to the cascode at one corner is the main devices' triode at the others, and each cut the gain elsewhere by 1.5 to 5 times. The design keeps its bias, and the row stands in ``signoff/pending`` with its best figure, 21.9 at ff, 125 C. The lever is DC gain in the minor loop ahead of the injection, the integrating stage that the crossover error budget lists first, which takes the gain off the drivers' output conductance.
 
+The sense regulators do not hold SX at X at full current. At 100 mA the sensed current is 1 mA, and the receiving diode's drop at that current leaves the sense cascode too little voltage, so the regulator's output runs to its rail: at tt, -40 C, 2.8 V, -100 mA X of the NMOS array sits at 1.85 V and its SX at 1.73 V (an operating point of the loop bench on the design as it stands, 2026-12-21). The plan asks the regulators to hold up to 1 mA. Rows 1 to 6 do not see it, because XOVER clips each sensed current at 40 uA and the flag only compares the two, but the sensed current at full load is not a 1:100 copy, and the operating points near there were the hard ones to converge.
+
 The samples that lost their margin before these changes had low crossover currents, which also lower the output stage's gm at idle. In the full form above the least margin over 30 samples is 54.8 deg, in a sample whose untrimmed crossover current is 1.01 mA, and the one sample under 1 mA (0.99 mA) keeps 54.9 deg.
 
 Plots
