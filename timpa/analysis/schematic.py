@@ -377,7 +377,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m timpa.analysis.schematic",
                                      description="The hand analysis against ngspice at every condition of rows 1 and 2.")
     parser.add_argument("netlist", help="the linamp schematic netlist")
-    parser.add_argument("folder", help="a folder for the runs, emptied of nothing")
+    parser.add_argument("folder", help="a folder for the runs, whose earlier runs are written over")
     parser.add_argument("output", help="the reStructuredText fragment to write")
     parser.add_argument("--workers", type=int, default=6)
     arguments = parser.parse_args(argv)
