@@ -54,6 +54,10 @@ grid:
 hand: $(BUILD)/linamp/linamp.spice
 	$(PYTHON) -m timpa.analysis.schematic $(BUILD)/linamp/linamp.spice $(BUILD)/hand doc/loop_schematic.rst
 
+# the crossover current's error budget by matched group, 30 samples each at tt, 27 C, about 90 core-minutes
+budget: $(BUILD)/linamp/linamp.spice
+	$(PYTHON) -m timpa.analysis.budget $(BUILD)/linamp/linamp.spice $(BUILD)/budget doc/linamp_budget.rst
+
 # the datasheet's plots: the loop at tt and the offset samples of the last full-form sign-off
 plots: $(BUILD)/linamp/linamp.spice
 	$(PYTHON) benches/linamp/plots.py loop $(BUILD)/linamp/linamp.spice doc/linamp_loop_tt.png
@@ -68,4 +72,4 @@ check: test guard signoff wiring mismatch passives
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all test guard signoff wiring mismatch passives characterise grid hand plots sizes check clean
+.PHONY: all test guard signoff wiring mismatch passives characterise grid hand budget plots sizes check clean

@@ -129,7 +129,7 @@ The table was made by ``python3 -m timpa.analysis.grid designs/linamp/loop.toml 
 Against ngspice on the schematic
 --------------------------------
 
-``timpa.analysis.schematic`` feeds the nested form with an operating point of the ``linamp`` schematic instead of the first choice. gm_EA is the sum of the input devices' gm on INN, the drivers' transconductances are three times their input devices' gm, the gate conductances are the cascoded mirror outputs, and the gate capacitances are the power devices' cgg with their overlaps. The kit's cgg leaves the overlaps out (a 4 mm NMOS at 92 mA shows 6.68 pF of cgg and 9.01 pF in an AC test), and the gate-drain overlap of a main device is taken a second time by the gain from its gate to X. The sign-off's 100 Mohm shunt is added to every node. The minor loop's injection is the design's 0.015 into each gate, and its pole stays at the first choice's 30 MHz.
+``timpa.analysis.schematic`` feeds the nested form with an operating point of the ``linamp`` schematic instead of the first choice. gm_EA is the sum of the input devices' gm on INN, the drivers' transconductances are three times their input devices' gm, the gate conductances are the cascoded mirror outputs, and the gate capacitances are the power devices' cgg with their overlaps. The kit's cgg leaves the overlaps out (a 4 mm NMOS at 92 mA shows 6.68 pF of cgg and 9.01 pF in an AC test), and the gate-drain overlap of a main device is taken a second time by the gain from its gate to X. The sign-off's 100 Mohm shunt is added to every node. The minor loop's injection is the design's 0.015 into each gate, and its pole stays at the first choice's 30 MHz. At DC, XOVER's integrating stage adds a second path from Q: the hand minor-loop gain is the proportional one below times one plus the stage's DC gain (its input device's gm over its output conductance) times the gm of the copies that it drives over that of the injection copies on Q. The output conductance counts the sign-off shunt five times, because ngspice puts it on I and on the inner node of each of the two gates and two MIM units there.
 
 Four figures are held against ngspice within a factor of 1.5:
 
@@ -145,10 +145,10 @@ Four figures are held against ngspice within a factor of 1.5:
      - the loop bench (Tian probe in the INN wire)
    * - PMOS and NMOS driver poles
      - g_PG / 2 pi (c_PG + Cm2), and the same at NG
-     - ``benches/linamp/driver.sp``: each driver's E input behind a source of its own, OUT held by 1 F and the minor loop held at AC, the 3 dB point of the gate's response
+     - ``benches/linamp/driver.sp``: each driver's E input behind a source of its own, OUT held by 1 F and the minor loop held at AC at Q and at the integrating stage's output, the 3 dB point of the gate's response
    * - Minor-loop gain
      - at DC with OUT held and E free (below)
-     - the minor bench (Tian probe in the gate line of XOVER's injection copies), at 1 Hz
+     - the minor bench (Tian probe between XOVER's Q and every gate on it), at 1 Hz
 
 The minor bench runs with the major loop closed. Holding OUT holds the difference of the two output currents, so E moves both gates until the currents change alike, and the loop gain no longer depends on which side is sensed:
 
@@ -160,6 +160,6 @@ With equal sides this is the held-E form's k a. At 100 mA each way the strong si
 
 ``python3 -m timpa.analysis.schematic build/linamp/linamp.spice build/hand doc/loop_schematic.rst`` (``make hand``) runs the four decks at every condition of rows 1 and 2 and writes the table below, and ``tests/test_linamp_loop.py`` runs one condition at tt and one at ss and 125 C in CI. The driver bench starts from the follower's own operating point by ``.nodeset``, because its 1 F and 1 GH would make a transient operating point meaningless.
 
-The unity-gain frequency, the phase margin and the minor-loop gain hold within the factor at every condition. The driver poles miss it at 19 conditions, and the table names them. At 100 mA the gate of the device that carries the current shows about twice the capacitance in the driver bench that the model sums: at tt, 27 C, 1.65 V, -100 mA the bench's DC gain (3,090 against the model's 3,310) and pole (9.3 kHz) put 24 pF at NG, where the model has 13.5 pF with Cm2. An AC test of the 4 mm NMOS alone at that bias, its drain held, gives 9.0 pF, which the model's cgg with overlaps matches, and X moves by half of NG and adds only the overlap's Miller share, so the difference lies outside the devices' charge at that node. It was not traced further. It accounts for the NMOS pole at -100 mA (14 conditions) and the PMOS pole at ss, -40 C, 1.65 V, +100 mA. The NMOS pole at ss, -40 C, 2.8 V, zero current also reads half the model's. At ff, -40 C the PMOS pole reads up to 1.58 times the model's at -100 mA and zero current (6 conditions), where the overlaps are the larger share of PG's capacitance. These are the listed misses. The model's phase margin reads 4 to 18 deg above the bench's, because it has no poles inside the drivers, the folded cascode or the minor loop's mirrors.
+The unity-gain frequency, the phase margin, the NMOS driver pole and the minor-loop gain hold within the factor at every condition of the run of 2026-12-21 on the netlist with XOVER's integrating stage. The PMOS driver pole misses it at 10 conditions, all at -40 C, which the table names. At tt and ff, -40 C, at -100 mA and at zero current (9 conditions) the bench reads 1.5 to 1.65 times the model, where the overlaps are the larger share of PG's capacitance, and at ss, -40 C, 1.65 V, +100 mA it reads 0.61 of the model. These are the listed misses. In the run before the integrating stage the NMOS pole at -100 mA read about half the model's at 14 conditions, about twice the capacitance at NG; with the stage in place and the driver bench holding I as well as Q, it agrees within 1.13 at every condition. The old difference was not traced. The model's phase margin reads 4 to 18 deg above the bench's, because it has no poles inside the drivers, the folded cascode or the minor loop's mirrors.
 
 .. include:: loop_schematic.rst

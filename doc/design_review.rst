@@ -76,7 +76,7 @@ First review
      - The fault halves Cm1. If row 2 still passes, the miss is listed and the design is not weakened.
      - The Cm1 fault (``timpa:fault:cc_halved``).
 
-The reviewers also worked through the DAC switch drive at 1.08 V, ss and -40 C, the DAC range against the spread and its 3.3 % step, the offset budget, the 1:50 sense fault, the 40 uA clip of XOVER above code 31, start-up from zero current, read bitline droop at ff and 125 C, and row 3 drive at the device level, and found them sound.
+The reviewers also worked through the DAC switch drive at 1.08 V, ss and -40 C, the DAC range against the spread and its 3.3 % step, the offset budget, the 1:50 sense fault, the 40 uA clip of XOVER above code 31, start-up from zero current, read bitline droop at ff and 125 C, and row 3 drive at the device level, and found them sound. Two of these did not hold on the first ``linamp`` schematic. The DAC's range of 50 % to 150 % of mid code was counted against a spread from the sense devices alone, and the schematic's crossover current spread 33.9 % in sigma at mid code, with 7 of 30 samples at tt out of the trim's reach by two code steps. Where the sensed currents passed the clip at code 31 the minor loop let go, and the crossover current ran to 67 and 177 mA in two samples. Findings 15 and 16 below took the spread to 5.2 % and every sample at least 10.8 code steps inside the range, and the clip now sits 11 to 13 uA above the top reference, about fourteen times the sigma of the paths that it compares (``doc/linamp.rst``, "Crossover error budget").
 
 Second review
 -------------
@@ -107,3 +107,29 @@ A second reading of the plan and the specification raised the cases below. Nothi
      - The replica column has the same load and cell as a real read bitline, so the latch opens as the bitlines cross the threshold, not after they settle. A read stack weaker than the replica's through mismatch then pulses RDATA on every repeated read, and no register-file run has mismatch.
      - The replica path is slower than the slowest read bitline by a stated margin that covers mismatch at each corner, and the repeated-read part of the pattern bench runs over fixed-seed mismatch samples.
      - The pattern row of ``regfile`` (``regfile:*``).
+
+Review of the crossover error budget
+------------------------------------
+
+One reviewer read the plan's crossover error budget against the first ``linamp`` schematic and its datasheet. The two findings below are numbered as in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - A current error at a gate reached the crossover current about 25 times over, because the minor loop's injection was cut to 0.015 for phase margin. Taking the sigma from 0.76 to 0.2 mA by area alone needs about sixteen times the drivers' gate area, some 19,000 um2 more, and moves the mirror poles toward the unity-gain frequency.
+     - major
+     - The levers are taken in order: DC gain in the minor loop ahead of the injection, longer mirrors where the size draw leads, then area, then a wider DAC range with a step of at most 6 %. The first was enough. XOVER has an integrating stage from Q against QR to the copies on the drivers' other inputs, whose DC gain takes up the gate errors while the injection at the unity-gain frequency stays 0.015. The drivers' mirrors and pairs fell from 0.36 to 0.014 mA of sigma at most, and the spread at mid code from 33.9 % to 5.2 %.
+     - The project row ``trim_reach`` (``benches/linamp/reach.sp``, codes 0 and 31 in one sample, at least two code steps each side of 2 mA; 10 samples in ``signoff/linamp.toml``, 30 at every corner and temperature in ``signoff/linamp_full.toml``), with the ``integrator_disconnected`` fault, which puts the old copies back and must fail it. The untrimmed spread stretch row. The budget table of ``doc/linamp.rst`` (``make budget``). Rows 1, 2, 3, 5 and 6, the flag rows, the minor-loop rows and the settle row on the schematic after the change, in both forms.
+   * - 16
+     - The kit draws width and length once per instance with a sigma of 3 nm, 0.6 % of a device's current at L = 0.5 um, which a budget from threshold sensitivities alone ranks wrong, and Magic's netlist, which makes each finger an instance, averages where the schematic does not.
+     - major
+     - Each group's sigma comes from mismatch samples in which only that group draws (``mm_ok`` set to 0 on every other part), so every term of the kit counts. The schematic's spread is stated as the pessimistic one, and the bracket is to be held again on the extracted view.
+     - ``timpa.analysis.budget`` with ``tests/test_budget.py`` (a group off the crossover path keeps the nominal current on the schematic, groups in both orders, missing and garbled simulator output), the root-sum-square of the groups against the full draw within a factor of 1.5 (0.89 in the run of 2026-12-21), and the DAC group against its hand value from the kit's coefficients (0.0152 against 0.0140 mA). The extracted bracket waits for the layout (``linamp:spec:*`` in ``signoff/pending``).
+

@@ -83,15 +83,15 @@ Each block is a subcircuit of its own (``linamp_bias`` and so on), so the netlis
      - none
    * - POWER
      - MP 8 mm and MPC over it, MN 4 mm and MNC, sense at 1:100, guard rings
-     - 2.19 mA from VDDP
+     - 1.97 mA from VDDP
      - crossover only
    * - SENSE
      - one regulator per side holding SX at X, and the receiving diodes
-     - 39 uA
+     - 37 uA
      - 0.15 mA
    * - XOVER
-     - clipped copies of both sensed currents, minimum selection, difference from the DAC reference into both drivers
-     - 232 uA
+     - clipped copies of both sensed currents, minimum selection, difference from the DAC reference into both drivers, and an integrating stage on that difference
+     - 225 uA
      - 0.10 mA
    * - DAC
      - 5-bit current DAC, 10 uA + code x 0.667 uA, sunk from XOVER
@@ -99,14 +99,14 @@ Each block is a subcircuit of its own (``linamp_bias`` and so on), so the netlis
      - 0.05 mA
    * - FLAG
      - current comparison of the two sensed currents, three inverters to DUTY
-     - 47 uA
+     - 45 uA
      - 0.05 mA
    * - IMON
      - copy of the PMOS sense current to the pin
-     - 54 uA, 22 uA of it in IMON
+     - 49 uA, 24 uA of it in IMON
      - in IMON
 
-The total VDD current is 3.55 mA in the same run, against 4 mA for row 5. The device sizes of every block are in the table at the end of this document.
+The total VDD current is 3.53 mA in the same run, against 4 mA for row 5. The device sizes of every block are in the table at the end of this document.
 
 Circuits
 --------
@@ -119,7 +119,9 @@ Circuits
 
 **SENSE.** On the PMOS side an NMOS pair compares X with SX and drives a PMOS pass device (80 um by 0.5 um, well on SD) between SD and the receiving NMOS diode (80 um by 1 um), whose gate line GSP carries the copies. On the NMOS side X runs from about 0.5 to 2.25 V, and the NMOS pass device between SD and the receiving PMOS diode (160 um by 1 um, gate line GSN) needs its gate at SD plus a body-affected VGS, about 3.1 V at the top of that range. A PMOS-input stage cannot reach that, so X and SX are first shifted up by matched PMOS source followers (well on source) into an NMOS pair with a PMOS load. At tt, 27 C and 1.65 V both regulators hold SX within 15 mV of X.
 
-**XOVER.** A copy of each sensed current passes through a clip device in series with a diode. The clip device's gate comes from a replica stack at 40 uA, so each copy follows its sensed current up to about 40 uA and no further. With a and b the clipped PMOS and NMOS currents, a copy of a into node M meets a copy of b out of it, and the excess of a over b flows in diode D1. Node Q takes a, gives back that excess and the DAC reference, and takes a 20 uA bias, so its diode carries 20 uA + min(a, b) - Iref. Copies of that diode at 1:2 draw from DRVP's push input and DRVN's pull input, and copies of a replica diode at 20 uA draw from the other two inputs. When min(a, b) exceeds the reference, PG rises and NG falls, and both output currents drop. The gain from the sensed main current into each gate is 0.5 x 3 / 100 = 0.015.
+**XOVER.** A copy of each sensed current passes through a clip device in series with a diode. The clip device's gate comes from a replica stack at 40 uA, so each copy follows its sensed current up to about 40 uA and no further. With a and b the clipped PMOS and NMOS currents, a copy of a into node M meets a copy of b out of it, and the excess of a over b flows in diode D1. Node Q takes a, gives back that excess and the DAC reference, and takes a 20 uA bias, so its diode carries 20 uA + min(a, b) - Iref. Copies of that diode at 1:2 draw from DRVP's push input and DRVN's pull input, and two copies driven by the integrating stage below draw from the other two inputs. When min(a, b) exceeds the reference, PG rises and NG falls, and both output currents drop. The gain from the sensed main current into each gate is 0.5 x 3 / 100 = 0.015.
+
+The integrating stage compares Q with the diode QR, which carries the 20 uA bias alone, and drives the gates of the copies on DRVP's pull input and DRVN's push input. It is a PMOS pair of 4 um by 20 um a device on a 2.5 uA tail with an NMOS mirror load of 2 um by 40 um, and its output I carries a 1.0 pF MIM capacitor, one 25.8 um unit in a ring of eight dummy units (6,000 um2 of MIM in all). Those two copies are 5 um by 4 um, so that I sits near 1.0 V at tt, close to the load diode's 1.3 V, where the stage's output devices stay in saturation. Above about 230 kHz the stage adds little to the proportional path, so the minor loop's margin at its 7 to 14 MHz unity gain is that of the path through Q. At DC it takes up any standing current error at the gates, so the crossover current is set by min(a, b) = Iref and not by the drivers' mirrors. In simulation its DC gain is set by the 100 Mohm shunt, which ngspice puts on I and on the inner nodes of the two gates and two MIM units on it: Q to I is 66 at tt, 27 C, 1.65 V, zero current.
 
 **DAC.** 15 base units and 2^k units for bit k, each group over its own HV NMOS switch (2 um by 0.45 um a unit) gated by TRIM[k] at 1.2 V, sink 10 uA + code x 0.667 uA from Q. The crossover target is 100 times that, 2.07 mA at code 16.
 
@@ -148,13 +150,15 @@ The reasons below come from sizing runs of the loop bench on earlier netlists at
      - With 1:1 injection (0.03 into each gate) the phase margin at tt, 0.5 V, -100 mA was 26 deg, and at 1:2 it was 56 deg. A lower gain needs small current errors at the gates, which the cascodes give.
    * - Folded-cascode bottom mirror 10 um by 2 um, cascodes at 0.5 um
      - The 20 um by 4 um bottom devices put a pole near 50 MHz in half of the signal path, 4.5 deg at the unity-gain frequency.
-   * - XOVER at 232 uA instead of 0.10 mA
+   * - XOVER at 225 uA instead of 0.10 mA
      - The clip replicas (40 uA each) and the 20 uA bias with its replica.
+   * - An integrating stage in XOVER, its copies at 5 um by 4 um
+     - The crossover error budget (below). With the copies at the size of those on Q (5 um by 1 um) the stage's output sat at 0.73 V at ff, -40 C, 2.8 V, where its load device, at 1.26 V of gate drive, was at the edge of saturation; at 4 um length the copies put it near 1.0 V. The load is 40 um long because its threshold error reaches the input as its gm over the pair's, which falls with its length.
 
 Simulation
 ----------
 
-The benches in ``benches/linamp/`` are plain ngspice decks run by ``signoff run signoff/linamp.toml`` (CI form: tt 27 C, ss 125 C and ff -40 C, and 10 samples at tt) and ``signoff/linamp_full.toml`` (every corner at -40, 27 and 125 C, 30 samples). Both include ``signoff/linamp.common.toml``, which lists the cell, the benches and one simulator option, ``rshunt=1e8``. Without it the operating point of some conditions did not converge from gmin or source stepping. The 100 Mohm shunt on every node draws 10 nA per volt.
+The benches in ``benches/linamp/`` are plain ngspice decks run by ``signoff run signoff/linamp.toml`` (CI form: tt 27 C, ss 125 C and ff -40 C, and 10 samples at tt) and ``signoff/linamp_full.toml`` (every corner at -40, 27 and 125 C, 30 samples). Both include ``signoff/linamp.common.toml``, which lists the cell, the benches and two simulator options. With ``rshunt=1e8`` the operating point converges from gmin or source stepping at most conditions, where without it some did not. The 100 Mohm shunt on every node draws 10 nA per volt. ``method=gear`` is for the rest. With the integrating stage in XOVER, gmin and source stepping fail at some -40 C conditions, and ngspice's transient fallback under the trapezoidal rule either stopped on a time step too small at IREF or returned a state still moving (OUT at 2.35 V for 2.8 V). Under Gear integration the fallback at ff, -40 C, 2.8 V, zero current returns the operating point that gmin stepping finds when given ``.nodeset`` values for I and its load diode, 3.5739 mA of VDD current in both (2026-12-21). Every bench carries such a ``.nodeset`` as a start, and the transient benches run under the same method. The fallback is not always right: at tt, -40 C, code 0, one sample's 20 us from zero ended with OUT at 2.24 V and I wound down to 0.36 V, a crossover current of -0.90 mA, so the reach bench reaches its codes by DC sweeps instead. In the full form the fallback still serves the loop, drive, quiescent, offset and flagdc benches at some -40 C conditions, mostly at 2.8 V, and signoff notes it. Those figures were held only against the same bench at the neighbouring output voltages (at tt, -40 C the VDD current is 3.510 mA at 2.8 V and 3.518 mA at 1.65 V, the offset 0.69 and 0.60 mV), not against a converged operating point.
 
 The switching-stage source takes two forms. In the DC benches it is a behavioural current of V(OUT)/20 ohm less the voltage of a source that holds iout, so the OUT pin current is exactly iout and source stepping ramps it with the supplies. It stops following OUT outside 0.1 V to VDD - 0.1 V, because a source that follows OUT everywhere leaves OUT with no DC conductance at the first Newton step, which threw OUT to megavolts at -40 C. In the AC and transient benches it is a constant current (vout/20 less iout, or the load's mean of 82.5 mA in the flag and slew benches), so the 20 ohm load is seen alone and no large capacitor stands in the circuit. The OUT pin current then differs from iout by the offset over 20 ohm, some 0.05 mA. Every bench sets ``optran 1 1 1 10n 20u 0``, a transient operating point in 10 ns steps over 20 us when gmin and source stepping fail, because the default 100 ns steps failed at -40 C, 2.8 V and -100 mA. signoff notes that some loop and flagdc runs of the full form converged only that way.
 
@@ -204,7 +208,7 @@ The switching-stage source takes two forms. In the DC benches it is a behavioura
      - 1.0
    * - minor
      - ``gain``, ``pm_deg``, ``ugf_mhz``
-     - ``minor.py`` breaks the gate line from XOVER's Q diode to the two injection copies in a copy of the netlist and puts a Tian probe into it; both sensed currents reach Q through the minimum selection, so the probe sees the whole minor loop, with the major loop closed. The gain is read at 1 Hz, and the bench fails when the phase there shows positive feedback.
+     - ``minor.py`` moves every gate on XOVER's Q (the two injection copies and the integrating stage's input) to a net of its own in a copy of the netlist and puts a Tian probe between the two; both sensed currents reach Q through the minimum selection, so the probe sees the whole minor loop, with the major loop closed. The gain is read at 1 Hz, and the bench fails when the phase there shows positive feedback.
      - 27
      - 1.6
    * - settle
@@ -222,13 +226,23 @@ The switching-stage source takes two forms. In the DC benches it is a behavioura
      - follower at 1.65 V, 1 V AC on VDD and then on VDDP, the worse rejection at 1 MHz
      - 3
      - 0.6
+   * - reach
+     - ``reach_steps``, ``low_ma``, ``high_ma``
+     - the untrimmed bench's circuit with the code on one source, swept by DC from 16 to 0 in steps of 4 and from 16 to 31 in steps of 5 in one sample; the smaller of (2 mA - I0) and (I31 - 2 mA) over the sample's own code step, (I31 - I0) / 31, and -1 for a negative I0 or I31 under I0
+     - 10
+     - 1.8
+   * - authority
+     - ``pg_off_16_ua`` and eleven more
+     - ``authority.py`` runs BIAS, DAC, XOVER and both drivers alone (see "Crossover error budget"); no row judges it, so only ``signoff sim`` runs it
+     - 0
+     - 0
 
-The core-minutes are single-thread ngspice times of one run at each of the CI corners, taken from the decks of the CI-form run of 2026-12-21 on the schematic, times the runs of that form. The CI form also runs three faults, each a deliberate-test-bug patch applied to a copy. ``minor_injection_16x`` raises the minor loop's injection sixteen times, which sets it oscillating at zero current, and must fail the settle row (it repeats the settle bench's 27 runs, 213 s of the run). ``flag_inputs_swapped_threshold`` and ``flag_inputs_swapped_duty`` swap the FLAG comparator's inputs and must fail the flag threshold and the flag duty row. The settle bench's 5 % threshold keeps a ring that is damped within a few cycles from reading as ringing: at tt, 27 C, 0.5 V and zero current, on the netlist with 2 um receiving diodes, the step left a 1.8 % and a 1.0 % peak about a 7.7 % dip, which a 1 % threshold read as a ratio of 0.55.
+The core-minutes are single-thread ngspice times of one run at each of the CI corners, taken from the decks of the CI-form run of 2026-12-21 on the schematic, times the runs of that form. The reach bench's cost is a single run's time at tt, 11 s, times the ten samples; at -40 C a run takes about 32 s. Its codes are reached by sweeping because at tt, -40 C a cold operating point at code 0 fell to ngspice's transient fallback in one sample, which returned a state still settling (a crossover current of -0.90 mA), where the sweep reaches 0.88 mA. The CI form also runs four faults, each a deliberate-test-bug patch applied to a copy. ``integrator_disconnected`` puts the copies on DRVP's pull and DRVN's push inputs back on QR at the size of the copies on Q, as before the integrating stage, and must fail ``trim_reach``. ``minor_injection_16x`` raises the minor loop's injection sixteen times, which sets it oscillating at zero current, and must fail the settle row (it repeats the settle bench's 27 runs, 213 s of the run). ``flag_inputs_swapped_threshold`` and ``flag_inputs_swapped_duty`` swap the FLAG comparator's inputs and must fail the flag threshold and the flag duty row. The settle bench's 5 % threshold keeps a ring that is damped within a few cycles from reading as ringing: at tt, 27 C, 0.5 V and zero current, on the netlist with 2 um receiving diodes, the step left a 1.8 % and a 1.0 % peak about a 7.7 % dip, which a 1 % threshold read as a ratio of 0.55.
 
 Results
 -------
 
-The full form was run on the schematic with ``signoff run signoff/linamp_full.toml`` on 2026-12-21 (17 min 43 s on 8 cores). Each cell gives the worst figure over the row's conditions at that process corner and its three temperatures. Rows with samples are taken at tt, 27 C, over 30 samples. The CI form gave the same worst figures wherever its conditions hold them.
+The full form was run on the schematic with ``signoff run signoff/linamp_full.toml`` on 2026-12-21 (FULLTIME on 8 cores). Each cell gives the worst figure over the row's conditions at that process corner and its three temperatures. Rows with samples are taken at tt, 27 C, over 30 samples, except the trim's reach, which is taken over 30 samples at each corner and temperature. The CI form gave the same worst figures wherever its conditions hold them.
 
 .. list-table::
    :header-rows: 1
@@ -243,20 +257,20 @@ The full form was run on the schematic with ``signoff run signoff/linamp_full.to
      - >= 10 MHz
      - 12.4 MHz (125 C, 0.5 V, +100 mA)
      - 10.7 MHz (125 C, 0.5 V, +100 mA)
-     - 14.6 MHz (125 C, 0.5 V, +100 mA)
+     - 14.7 MHz (125 C, 0.5 V, +100 mA)
    * - 1, 30 samples
      - >= 10 MHz
-     - 32.4 MHz
+     - 36.3 MHz
      -
      -
    * - 2, phase margin
      - >= 45 deg
-     - 61.6 deg (-40 C, 1.65 V, 0 mA)
-     - 61.0 deg (125 C, 2.8 V, +100 mA)
-     - 57.9 deg (-40 C, 1.65 V, 0 mA)
+     - 60.5 deg (-40 C, 1.65 V, 0 mA)
+     - 60.1 deg (125 C, 2.8 V, +100 mA)
+     - 56.3 deg (-40 C, 1.65 V, 0 mA)
    * - 2, 30 samples
      - >= 45 deg
-     - 54.8 deg
+     - 62.5 deg
      -
      -
    * - 3, source and sink
@@ -266,12 +280,12 @@ The full form was run on the schematic with ``signoff run signoff/linamp_full.to
      - 150 mA
    * - 5, quiescent
      - <= 4 mA
-     - 3.58 mA
-     - 3.53 mA
-     - 3.64 mA
+     - 3.55 mA
+     - 3.50 mA
+     - 3.60 mA
    * - 5, 30 samples
      - <= 4 mA
-     - 3.78 mA
+     - 3.68 mA
      -
      -
    * - 6, offset 3 sigma
@@ -287,7 +301,7 @@ The full form was run on the schematic with ``signoff run signoff/linamp_full.to
    * - flag threshold
      - <= 1 mA
      - 0.2 mA
-     - 0.2 mA
+     - 0.1 mA
      - 0.2 mA
    * - flag threshold, 30 samples
      - <= 1 mA
@@ -296,41 +310,46 @@ The full form was run on the schematic with ``signoff run signoff/linamp_full.to
      -
    * - flag duty
      - <= 2 %
-     - 0.78 %
-     - 0.80 %
-     - 0.93 %
+     - 0.83 %
+     - 0.73 %
+     - 0.90 %
    * - minor-loop phase margin (own row)
      - >= 45 deg
-     - 53.8 deg (-40 C, 1.65 V, +100 mA)
-     - 55.1 deg (-40 C, 1.65 V, +100 mA)
-     - 52.5 deg (-40 C, 1.65 V, +100 mA)
+     - 52.1 deg (-40 C, 1.65 V, +100 mA)
+     - 53.4 deg (-40 C, 1.65 V, +100 mA)
+     - 50.7 deg (-40 C, 1.65 V, +100 mA)
    * - minor-loop gain (own row)
      - >= 30
-     - **24.3** (125 C, 2.8 V, 0 mA)
-     - 42.7 (125 C, 2.8 V, 0 mA)
-     - **13.2** (125 C, 2.8 V, 0 mA)
+     - 410 (125 C, 2.8 V, 0 mA)
+     - 754 (125 C, 2.8 V, 0 mA)
+     - 204 (125 C, 2.8 V, 0 mA)
    * - settle ratio (own row)
      - < 0.5
      - 0
      - 0
      - 0.42 (-40 C, 2.8 V, 0 mA)
+   * - trim reach, 30 samples (own row)
+     - >= 2 steps
+     - REACHTT
+     - REACHSS
+     - REACHFF
    * - untrimmed spread (stretch)
      - <= 10 %
-     - **33.9 %**
+     - 5.2 %
      -
      -
    * - slew (stretch)
      - >= 50 V/us
      - **7.90 V/us** (125 C)
      - **7.24 V/us** (125 C)
-     - **8.72 V/us** (125 C)
+     - **8.71 V/us** (125 C)
    * - PSRR at 1 MHz (stretch)
      - >= 40 dB
      - **26.5 dB** (125 C, VDD)
      - **25.5 dB** (125 C, VDD)
      - **27.6 dB** (125 C, VDD)
 
-Row 4 waits for the trim bench, which comes with the calibration. Without mismatch the untrimmed crossover current at code 16 is 2.16, 2.16 and 2.19 mA at 0.5, 1.65 and 2.8 V (``signoff sim signoff/linamp.toml untrimmed --schematic --corner tt --samples 0 --at vout=0.5,1.65,2.8``, 2026-12-21), against 2.07 mA by design, and its spread over the samples is the subject of the crossover error budget. Every other row of the specification holds on the schematic at every corner, temperature and sample. The minor-loop gain misses at 125 C in 11 of 81 conditions, at ff and at tt, and stands in ``signoff/pending`` (see "Corner study"). The flag bench's sine needs 14.4 V/us, more than the amplifier slews, so OUT follows INP late near the rails and the OUT pin current is positive for 26 % and 78 % of the period instead of the planned 32 % and 68 %. The flag is held against that current, so its figure stands.
+Row 4 waits for the trim bench, which comes with the calibration. Without mismatch the untrimmed crossover current at code 16 is 1.94, 1.95 and 1.97 mA at 0.5, 1.65 and 2.8 V (``signoff sim signoff/linamp.toml untrimmed --schematic --corner tt --samples 0 --at vout=0.5,1.65,2.8``, 2026-12-21), against 2.07 mA by design, and every sample at every corner and temperature of the full form lies at least TRIMLEAST code steps inside the trim's range (see "Crossover error budget"). Every other row of the specification and every row of the design's own holds on the schematic at every corner, temperature and sample. The flag bench's sine needs 14.4 V/us, more than the amplifier slews, so OUT follows INP late near the rails and the OUT pin current is positive for 26 % and 78 % of the period instead of the planned 32 % and 68 %. The flag is held against that current, so its figure stands.
 
 The slew rate is the error amplifier's tail current into Cm1: 25 uA over 3.0 pF is 8.3 V/us, which the bench's 7.2 to 9.0 V/us follow, and in the slew run E sits near VREF while OUT ramps. Reaching 50 V/us with a single class-A tail needs about 150 uA in it or a sixth of Cm1, each of which moves the unity-gain frequency six times. The VDD rejection is the weaker of the two at every corner (VDDP gives 64 to 76 dB).
 
@@ -346,7 +365,7 @@ The first full-form run on the schematic (2026-12-21, before the changes below) 
    * - Change
      - Reason and result
    * - VSW, a divider of its own for the EA's steering switch (BIAS draws 40 uA more)
-     - A copy of the loop bench with INP and INN driven together showed OUT moving 0.23 of the input at 10 MHz at ss, 125 C, 0.5 V, +100 mA, where the error amplifier alone, on a fixed E, gave 0.001. The switch's gate capacitance carried the input common mode from the tail node onto VREF, which the drivers compare with E. With VSW apart, OUT moves 0.001 of the common mode there, and the full form above gives 10.7 MHz at that point, 57.9 deg at ff, -40 C, 1.65 V, 0 mA, and 54.8 deg at least over the 30 samples.
+     - A copy of the loop bench with INP and INN driven together showed OUT moving 0.23 of the input at 10 MHz at ss, 125 C, 0.5 V, +100 mA, where the error amplifier alone, on a fixed E, gave 0.001. The switch's gate capacitance carried the input common mode from the tail node onto VREF, which the drivers compare with E. With VSW apart, OUT moves 0.001 of the common mode there, and the full form of that netlist gave 10.7 MHz at that point, 57.9 deg at ff, -40 C, 1.65 V, 0 mA, and 54.8 deg at least over the 30 samples (2026-12-21, before the integrating stage).
    * - Switching-stage source constant in the AC and transient benches, held to 0.1 V to VDD - 0.1 V in the DC benches, and ``optran 1 1 1 10n 20u 0``
      - The operating point at -40 C, 2.8 V, -100 mA. With the 1 F that froze the following source in the loop bench, ngspice's transient fallback also returned a state with no switching-stage current, so that fallback was not a valid operating point either.
    * - Receiving diodes and their copies at L = 1 um instead of 2 um (MRP, MAC, MFP, MC 80 um; MRN, MBC, MFN 160 um)
@@ -384,11 +403,130 @@ The minor-loop gain at 125 C is set by the drivers' output conductance. At ff, 1
      - 90.2
      - 178
 
-None reaches 30 at ff, 125 C, because the headroom given to the cascode at one corner is the main devices' triode at the others, and each cut the gain elsewhere by 1.5 to 5 times. The design keeps its bias, and the row stands in ``signoff/pending`` with its best figure, 21.9 at ff, 125 C. The lever is DC gain in the minor loop ahead of the injection, the integrating stage that the crossover error budget lists first, which takes the gain off the drivers' output conductance.
+None reaches 30 at ff, 125 C, because the headroom given to the cascode at one corner is the main devices' triode at the others, and each cut the gain elsewhere by 1.5 to 5 times. The design keeps its bias. The integrating stage of the crossover error budget takes the minor loop's DC gain off the drivers' output conductance, and with it the full form gives a gain of 204 at least (ff, 125 C, 2.8 V, zero current), which the hand analysis follows within 1.25.
 
 The sense regulators do not hold SX at X at full current. At 100 mA the sensed current is 1 mA, and the receiving diode's drop at that current leaves the sense cascode too little voltage, so the regulator's output runs to its rail: at tt, -40 C, 2.8 V, -100 mA X of the NMOS array sits at 1.85 V and its SX at 1.73 V (an operating point of the loop bench on the design as it stands, 2026-12-21). The plan asks the regulators to hold up to 1 mA. Rows 1 to 6 do not see it, because XOVER clips each sensed current at 40 uA and the flag only compares the two, but the sensed current at full load is not a 1:100 copy, and the operating points near there were the hard ones to converge.
 
-The samples that lost their margin before these changes had low crossover currents, which also lower the output stage's gm at idle. In the full form above the least margin over 30 samples is 54.8 deg, in a sample whose untrimmed crossover current is 1.01 mA, and the one sample under 1 mA (0.99 mA) keeps 54.9 deg.
+The samples that lost their margin before these changes had low crossover currents, which also lower the output stage's gm at idle. In the full form of the netlist before the integrating stage the least margin over 30 samples was 54.8 deg, in a sample whose untrimmed crossover current was 1.01 mA. With the integrating stage every sample's crossover current lies within 1.73 to 2.16 mA at mid code (the budget's full draw), and the least margin over the 30 samples is 62.5 deg.
+
+Crossover error budget
+----------------------
+
+``python3 -m timpa.analysis.budget`` (``make budget``) splits the crossover current's spread under mismatch among the matched groups of its path. It runs the untrimmed bench at tt, 27 C, 1.65 V, zero current and code 16 over 30 samples, once with every device drawing and once for each group with the kit's ``mm_ok`` set to 0 on every other part, so that each group's sigma counts every term that the kit draws: threshold, mobility, and a width and length draw of 3 nm per instance. Parts that no group names form a group of their own. The schematic writes each device as one instance, while an extraction makes each finger an instance with its own size draw, so the schematic's spread is the pessimistic one. The full draw uses the seeds of the sign-off's samples, so its sigma is the untrimmed spread row's.
+
+On the netlist of the corner study, before the integrating stage (run of 2026-12-21 with the same script), the full draw's sigma was 0.683 mA about a mean of 2.017 mA (33.9 %), and the groups' root-sum-square 0.747 mA. The drivers' mirrors and pairs made up 97 % of the variance, because every current error at a gate reached the crossover current through the proportional injection of 0.015 alone:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Group
+     - Sigma before (mA)
+     - Sigma now (mA)
+   * - DRVP turn-around mirror
+     - 0.360
+     - 0.014
+   * - DRVP push mirror
+     - 0.347
+     - 0.013
+   * - DRVN turn-around mirror
+     - 0.307
+     - 0.012
+   * - DRVN push mirror
+     - 0.294
+     - 0.011
+   * - DRVP pair
+     - 0.185
+     - 0.007
+   * - DRVN pair
+     - 0.175
+     - 0.007
+   * - DRVN pull mirror
+     - 0.164
+     - 0.006
+   * - DRVP pull mirror
+     - 0.163
+     - 0.006
+   * - XOVER diodes and copies
+     - 0.065
+     - 0.061
+   * - sense devices
+     - 0.049
+     - 0.045
+   * - XOVER injection copies (the copies on QR before)
+     - 0.041
+     - 0.002
+   * - receiving diodes and copies
+     - 0.020
+     - 0.018
+   * - DAC units and switches
+     - 0.016
+     - 0.014
+   * - 20 uA bias against its replica
+     - 0.011
+     - 0.011
+   * - every group, root-sum-square
+     - 0.747
+     - 0.089
+   * - full draw
+     - 0.683
+     - 0.101
+
+The levers were taken in the order of the architecture, and the first was enough. The integrating stage of "Circuits" puts DC gain in the minor loop ahead of the injection, so a gate current error is taken up at I and the drivers' groups fall 26 times. The reach of the trim was measured with ``benches/linamp/reach.sp`` (codes 0 and 31 in one sample) over the 30 samples at tt, 27 C, 1.65 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Design
+     - Sigma over mean at code 16
+     - Samples under two steps
+     - Least margin (steps)
+   * - corner study, no integrating stage
+     - 33.9 %
+     - 7 of 30
+     - -3.31
+   * - integrating stage (the design)
+     - 5.2 %
+     - 0 of 30
+     - 10.76
+
+The first row's figures come from a run of the reach deck on that netlist with the sign-off's seeds (2026-12-21). In two of its samples code 31 drove the crossover current to 67 and 177 mA, where the sensed currents passed XOVER's clip and the minor loop let go. The untrimmed spread stretch row is met, and the trim's reach is the project row ``trim_reach``: at least two code steps on each side of 2 mA in every sample, 10 samples in the CI form and 30 at every corner and temperature in the full form.
+
+The budget of the design as it stands, written by the script:
+
+.. include:: linamp_budget.rst
+
+XOVER's own diodes and copies now lead, chiefly Q's diode against QR's, whose difference the integrating stage holds at zero, with the sense devices next. The drivers' input offsets no longer set the spread.
+
+``benches/linamp/authority.py`` places BIAS, DAC, XOVER and both drivers without the rest, with E tied to VREF and the gates held at VDD - 0.65 V and 0.65 V, and prints the current that XOVER sets into each gate with both sensed currents at 100 uA (pull-off) and at zero (push-on), at codes 0, 16 and 31. With no loop around it the integrating stage sits at a rail, so these are the largest currents. At tt, 27 C (``signoff sim signoff/linamp.toml authority --schematic --corner tt``, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Code
+     - PG pull-off (uA)
+     - NG pull-off (uA)
+     - PG push-on (uA)
+     - NG push-on (uA)
+   * - 0
+     - 83.8
+     - 88.6
+     - 236
+     - 229
+   * - 16
+     - 67.1
+     - 71.9
+     - 303
+     - 295
+   * - 31
+     - 51.4
+     - 56.1
+     - 358
+     - 350
+
+By hand the pull-off is (bias + clip - reference) x 0.5 x 3, the reference side's copy being off: 75, 59 and 44 uA. ``tests/test_linamp_authority.py`` holds the bench within 30 % of that at each code. It reads 12 to 27 % high because the clipped copies carry 42 and 44 uA, not 40, and the copies on Q, their drains near 2 V against the diode's 0.9 V, carry 0.57 of its current, not 0.5. The clip sits 11 to 13 uA above the top reference of 30.7 uA. With only XOVER's and the DAC's groups drawing, over the sign-off's 30 seeds at tt, 27 C, the pull-off at code 31 spreads by 1.3 uA (PG) and 1.6 uA (NG) in sigma, 0.8 and 0.9 uA of clip less reference, about a fourteenth of the margin (a copy of the authority deck on a netlist masked as in the budget, 2026-12-21, not kept). With every device drawing (``signoff sim signoff/linamp.toml authority --schematic --corner tt --samples 30``), the drivers' own gate errors at E = VREF spread the pull-off by 18 uA, and its least value over the 30 samples is 11.8 uA, at PG and code 31.
 
 Plots
 -----
@@ -402,7 +540,7 @@ The loop gain, its phase and the follower response at tt, 27 C at the nine outpu
 Hand analysis against ngspice
 -----------------------------
 
-``timpa.analysis.schematic`` builds the nested loop of ``doc/analysis.rst`` from an operating point of the schematic and holds its unity-gain frequency, phase margin, driver poles and minor-loop gain against the loop bench, an open-loop AC of each driver and the minor-loop bench at every condition of rows 1 and 2 (``make hand``, table in ``doc/analysis.rst``). ``tests/test_linamp_loop.py`` runs one tt and one ss, 125 C condition in CI. In the run of 2026-12-21 the unity-gain frequency, phase margin and minor-loop gain agree within 1.32 at every one of the 81 conditions. The driver poles do not at 19 conditions, which the analysis document lists with their cause.
+``timpa.analysis.schematic`` builds the nested loop of ``doc/analysis.rst`` from an operating point of the schematic and holds its unity-gain frequency, phase margin, driver poles and minor-loop gain against the loop bench, an open-loop AC of each driver and the minor-loop bench at every condition of rows 1 and 2 (``make hand``, table in ``doc/analysis.rst``). ``tests/test_linamp_loop.py`` runs one tt and one ss, 125 C condition in CI. In the run of 2026-12-21 on the present netlist the unity-gain frequency, phase margin, NMOS driver pole and minor-loop gain agree within 1.32 at every one of the 81 conditions. The PMOS driver pole does not at 10 conditions, all at -40 C, which the analysis document lists.
 
 Device sizes
 ------------

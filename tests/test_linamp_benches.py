@@ -141,6 +141,41 @@ def test_untrimmed_leaves_out_the_imon_copy(tmp_path):
     assert figures["icross_ma"] == pytest.approx(2.2, rel=0.01)
 
 
+def test_untrimmed_reads_the_code(tmp_path):
+    figures = run(tmp_path, "untrimmed", ["icross_ma"], icross=1e-3, icross_step=0.05e-3)
+    assert figures["icross_ma"] == pytest.approx(1.0 + 16 * 0.05, rel=0.001)
+
+
+# reach: the smaller margin of code 0 under 2 mA and code 31 over it, in code steps
+
+REACH = ["low_ma", "high_ma", "step_ma", "low_steps", "high_steps", "reach_steps"]
+
+
+@pytest.mark.parametrize("low, step, expected", [
+    (1.0, 0.0667, 1.0 / 0.0667),
+    (2 - 1.9 * 0.05, 0.05, 1.9),
+    (2 + 1.9 * 0.05 - 31 * 0.05, 0.05, 1.9),
+    (2 - 2.1 * 0.05, 0.05, 2.1),
+])
+def test_reach_takes_the_smaller_margin(tmp_path, low, step, expected):
+    figures = run(tmp_path, "reach", REACH, icross=low * 1e-3, icross_step=step * 1e-3)
+    assert figures["low_ma"] == pytest.approx(low, abs=1e-6)
+    assert figures["high_ma"] == pytest.approx(low + 31 * step, abs=1e-6)
+    assert figures["reach_steps"] == pytest.approx(expected, rel=1e-4)
+    assert figures["reach_steps"] == pytest.approx(min(figures["low_steps"], figures["high_steps"]), rel=1e-9)
+
+
+@pytest.mark.parametrize("low, step", [(2.5, -1.0 / 31), (-0.1, 0.07)])
+def test_reach_of_an_inverted_or_negative_current_fails(tmp_path, low, step):
+    figures = run(tmp_path, "reach", REACH, icross=low * 1e-3, icross_step=step * 1e-3)
+    assert figures["reach_steps"] == -1
+
+
+def test_reach_without_a_code_step_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run(tmp_path, "reach", REACH, icross=2e-3, icross_step=0)
+
+
 # loop
 
 def operating_current(iout, rin, isource, vout=1.65):

@@ -76,7 +76,9 @@ def test_linamp_probes_on_the_schematic():
     minor = probe.minor_tian(text)
     assert "Vminor QI Q dc 0 ac 0" in minor
     assert sum(1 for line in minor.splitlines() if line.startswith(("XMXP ", "XMXN ")) and " QI " in line) == 2
+    assert any(line.startswith("XPAIRI ") and " QI " in line for line in minor.splitlines())
     driver = probe.driver_inputs(text)
+    assert sum(1 for line in driver.splitlines() if line.startswith(("XMXPR ", "XMXNR ")) and " II " in line) == 2
     assert any(line.startswith("XDRVP VDD VSS EP ") for line in driver.splitlines())
     assert any(line.startswith("XDRVN VDD VSS EN ") for line in driver.splitlines())
 

@@ -60,13 +60,16 @@ def insert(text, subckt, elements):
 
 # probe points of the linamp schematic
 XOVER = "linamp_xover"
-INJECTION = ("XMXP", "XMXN")
+# everything that Q drives: the injection copies and the integrating stage's input
+INJECTION = ("XMXP", "XMXN", "XPAIRI")
 TOP = "linamp"
 DRIVERS = ("XDRVP", "XDRVN")
+# the copies that the integrating stage drives
+INTEGRATED = ("XMXPR", "XMXNR")
 
 
 def minor_tian(text):
-    """linamp with the injection copies' gates on QI and a Tian probe between XOVER's Q diode and QI."""
+    """linamp with every gate on Q moved to QI and a Tian probe between XOVER's Q diode and QI."""
     text = split_net(text, XOVER, "Q", INJECTION, "QI")
     return insert(text, XOVER, ["Vminor QI Q dc 0 ac 0", "Iminor 0 Q dc 0 ac 0"])
 
@@ -74,11 +77,14 @@ def minor_tian(text):
 def driver_inputs(text):
     """linamp with each driver's E input behind a source of its own, and the minor loop held at AC.
 
-    QI follows Q through 1 GH for the operating point and is held by 1 F above a few millihertz, so the
-    drivers' gates answer their inputs alone.
+    QI follows Q, and II the integrating stage's output I, each through 1 GH for the operating point, and each
+    is held by 1 F above a few millihertz, so the drivers' gates answer their inputs alone. I must be held as
+    well as Q, because the gate-drain capacitance of the copies that it drives moves it when the drivers' inputs
+    move.
     """
     text = split_net(text, XOVER, "Q", INJECTION, "QI")
-    text = insert(text, XOVER, ["Lfreeze Q QI 1e9", "Cfreeze QI VSS 1"])
+    text = split_net(text, XOVER, "I", INTEGRATED, "II")
+    text = insert(text, XOVER, ["Lfreeze Q QI 1e9", "Cfreeze QI VSS 1", "Lhold I II 1e9", "Chold II VSS 1"])
     text = split_net(text, TOP, "E", ["XDRVP"], "EP")
     text = split_net(text, TOP, "E", ["XDRVN"], "EN")
     return insert(text, TOP, ["Vdrivep EP E dc 0 ac 0", "Vdriven EN E dc 0 ac 0"])

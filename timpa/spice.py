@@ -53,6 +53,28 @@ def header(corner, temp, mismatch=False, seed=1):
     ])
 
 
+def command_deck(bench, header, netlist):
+    """A bench deck with signoff's header and netlist included just before its .control line.
+
+    The header's .param lines then come after the bench's defaults, so that they win.
+    """
+    text = Path(bench).read_text()
+    if text.count(".control") != 1:
+        raise SpiceError(f"{bench}: expected one .control line")
+    return text.replace(".control", f".include {header}\n.include {netlist}\n.control", 1)
+
+
+def command_paths(environment, program):
+    """signoff's header, netlist and run folder for a command bench; exits naming any that is not set."""
+    import sys
+    names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR")
+    missing = [name for name in names if not environment.get(name)]
+    if missing:
+        sys.exit(f"{program}: {', '.join(missing)} not set")
+    netlist, header, folder = (Path(environment[name]) for name in names)
+    return header, netlist, folder
+
+
 def spiceinit():
     osdi = kit() / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]

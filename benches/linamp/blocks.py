@@ -31,7 +31,8 @@ def deck(netlist):
         lines.append(f"let {block.lower()}_ua = i(v.xdut.vm{block.lower()})*1e6")
         lines.append(f"print {block.lower()}_ua")
     lines += ["let power_ua = i(v.xdut.vmppower)*1e6", "print power_ua",
-              "let total_ua = -i(vdd)*1e6", "print total_ua", ".endc", ".end", ""]
+              "let total_ua = -i(vdd)*1e6", "print total_ua",
+              "let imon_pin_ua = i(vimon)*1e6", "print imon_pin_ua", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -40,7 +41,7 @@ def main(folder):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "linamp_metered.spice"
     netlist.write_text(metered(NETLIST.read_text()))
-    names = [f"{block.lower()}_ua" for block in BLOCKS] + ["power_ua", "total_ua"]
+    names = [f"{block.lower()}_ua" for block in BLOCKS] + ["power_ua", "total_ua", "imon_pin_ua"]
     figures = spice.run(deck(netlist), folder / "op", names)
     for name in names:
         print(f"{name} = {figures[name]:.1f}")

@@ -2,8 +2,9 @@ linamp drivers in open loop, for the hand analysis
 
 * Runs on timpa.probe.driver_inputs' copy of the netlist, in which each
 * driver's E input sits behind a source of its own and the minor loop is held
-* at AC. 1 F holds OUT at AC ground, so each gate sees Cm2 as a capacitor to
-* ground, and the switching-stage source is constant as in the loop bench.
+* at AC, at Q and at the integrating stage's output. 1 F holds OUT at AC
+* ground, so each gate sees Cm2 as a capacitor to ground, and the
+* switching-stage source is constant as in the loop bench.
 .param vout=1.65 iout=0 code=16
 
 Vdd vdd 0 {vdd}

@@ -24,6 +24,10 @@ Bsw 0 out I = max(min(v(out), {vdd} - 0.1), 0.1)/20 - v(ictl)
 
 Xdut vdd vddp 0 inp out out iref t4 t3 t2 t1 t0 duty imon linamp
 
+* a start for XOVER's integrating stage, whose node gmin and source stepping
+* fail to find at some -40 C conditions
+.nodeset v(xdut.xxover.i)=1.0 v(xdut.xxover.ki)=1.3
+
 * DUTY must be high for every iout above 0 and low for every iout below; the
 * figure is the largest |iout| at which it is not, 0 when it never is. The iout
 * at which DUTY first changes is printed beside it, the sweep's end when it

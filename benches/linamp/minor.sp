@@ -1,10 +1,11 @@
 linamp minor loop gain by Tian probe at the XOVER injection
 
-* minor.py breaks the gate line from XOVER's Q diode to the two injection
-* copies and puts the probe in it: Vminor from the diode (Q) to the gates
-* (QI) and Iminor into Q. Both sensed currents reach Q through the minimum
-* selection, so the probe sees the whole minor loop, whichever side carries
-* the smaller current. The major loop stays closed.
+* minor.py breaks the gate line from XOVER's Q diode to every gate on it (the
+* two injection copies and the integrating stage's input) and puts the probe
+* in it: Vminor from the diode (Q) to the gates (QI) and Iminor into Q. Both
+* sensed currents reach Q through the minimum selection, so the probe sees the
+* whole minor loop, whichever side carries the smaller current. The major loop
+* stays closed.
 .param vout=1.65 iout=0 code=16
 
 Vdd vdd 0 {vdd}
@@ -22,6 +23,10 @@ Cload out 0 50p
 Isw 0 out dc {vout/20 - iout}
 
 Xdut vdd vddp 0 inp out out iref t4 t3 t2 t1 t0 duty imon linamp
+
+* a start for XOVER's integrating stage, whose node gmin and source stepping
+* fail to find at some -40 C conditions
+.nodeset v(xdut.xxover.i)=1.0 v(xdut.xxover.ki)=1.3
 
 .control
 * transient operating point in 10 ns steps when the others fail; 100 ns failed at -40 C

@@ -22,6 +22,10 @@ Isw 0 out dc {vout/20 - iout}
 
 Xdut vdd vddp 0 inp out out iref t4 t3 t2 t1 t0 duty imon linamp
 
+* a start for XOVER's integrating stage, whose node gmin and source stepping
+* fail to find at some -40 C conditions
+.nodeset v(xdut.xxover.i)=1.0 v(xdut.xxover.ki)=1.3
+
 * dist is OUT's distance from its final value in steps. An overshoot is the peak
 * of dist over one excursion above zero after the step. Excursions under 5 % of
 * the step are not counted: a ring that is damped within a few cycles can leave

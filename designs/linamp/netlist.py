@@ -30,7 +30,7 @@ PRIMITIVES = {
 RINGS = {NHV: "p", PHV: "n"}
 
 # the sizes that the sizing study moves: finger counts of 2.5 uA bias units (5 uA for the drivers' tails),
-# mirror units, and MIM unit sides in um
+# mirror units, MIM unit sides in um, and (units or fingers, width, length) of XOVER's integrating stage
 SIZES = {
     "ea_tail": 10,
     "ea_ppair_units": 8,
@@ -46,6 +46,10 @@ SIZES = {
     "recv_l": 1,
     "cm1_side": 22.3,
     "cm2_side": 25.8,
+    "xo_ipair": (2, 1, 20),
+    "xo_iload": (2, 1, 40),
+    "xo_ci_side": 25.8,
+    "xo_iinject": (1, 5, 4),
 }
 
 
@@ -271,11 +275,23 @@ def xover(parts):
     block.pmos("MIBR", "la_pbias8", "QR", "PBIAS", "VDD", 8, **PUNIT)
     block.nmos("MQR", "la_xo_ndiode", "QR", "QR", "VSS", 4, w=5, l=1)
 
+    # integrating stage: Q against QR, integrated on CI, sets the gates of the reference side's copies, so a
+    # standing current error at the gates is taken up here and not by an error of min - ref
+    block.pmos("MIT", "la_pbias1", "TI", "PBIAS", "VDD", 1, **PUNIT)
+    block.add("PAIRI", "la_xo_ipair", "pair", ["KI", "I", "QR", "Q", "TI", "TI"], ring=True,
+              device=PHV, n=SIZES["xo_ipair"][0], w=SIZES["xo_ipair"][1], l=SIZES["xo_ipair"][2])
+    block.nmos("MLI1", "la_xo_iload", "KI", "KI", "VSS", SIZES["xo_iload"][0], w=SIZES["xo_iload"][1],
+               l=SIZES["xo_iload"][2])
+    block.nmos("MLI2", "la_xo_iload", "I", "KI", "VSS", SIZES["xo_iload"][0], w=SIZES["xo_iload"][1],
+               l=SIZES["xo_iload"][2])
+    block.add("CI", "la_xo_ci", "cmim", ["I", "VSS"], side=SIZES["xo_ci_side"], pattern="A", rows=1)
+
     # into the drivers: the excess over the reference raises PG and lowers NG
     block.nmos("MXP", f"la_xo_inject{SIZES['xo_inject']}", "PUSHP", "Q", "VSS", SIZES["xo_inject"], w=5, l=1)
     block.nmos("MXN", f"la_xo_inject{SIZES['xo_inject']}", "PULLN", "Q", "VSS", SIZES["xo_inject"], w=5, l=1)
-    block.nmos("MXPR", f"la_xo_inject{SIZES['xo_inject']}", "PULLP", "QR", "VSS", SIZES["xo_inject"], w=5, l=1)
-    block.nmos("MXNR", f"la_xo_inject{SIZES['xo_inject']}", "PUSHN", "QR", "VSS", SIZES["xo_inject"], w=5, l=1)
+    fingers, width, length = SIZES["xo_iinject"]
+    block.nmos("MXPR", "la_xo_iinject", "PULLP", "I", "VSS", fingers, w=width, l=length)
+    block.nmos("MXNR", "la_xo_iinject", "PUSHN", "I", "VSS", fingers, w=width, l=length)
     return block
 
 

@@ -27,8 +27,14 @@ RQ Q VSS 1k
 CQ Q VSS {1/(2*3.14159265*1k*second)}
 XMXP PG Q VSS VSS inject
 XMXN PG Q VSS VSS inject
+XPAIRI VSS VSS VSS Q VSS VSS integrator
 GBACK Q VSS PG VSS {sign*1e-5*gain}
 .ends linamp_xover
+
+* the integrating stage's input on Q, 1 Tohm, which adds nothing to the loop
+.subckt integrator DA DB GA GB S B
+RB GB S 1e12
+.ends integrator
 
 .subckt inject D G S B
 GCOPY S D G S 0.5m

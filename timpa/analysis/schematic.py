@@ -53,6 +53,11 @@ DEVICES = {
     "mn": [("xpower.xmn.xcore.xm1", NMOS)],
     "mnc": [("xpower.xmn.xcore.xm2", NMOS)],
     "mn_sense": [("xpower.xmn.xcore.xm3", NMOS)],
+    # XOVER's integrating stage: its input on Q, its output's load, and the two injection copies it weighs
+    "xo_int_in": [("xxover.xpairi.xcore.xmb", PMOS)],
+    "xo_int_load": [("xxover.xmli2.xm1", NMOS)],
+    "xo_inject": [("xxover.xmxp.xm1", NMOS)],
+    "xo_iinject": [("xxover.xmxpr.xm1", NMOS)],
 }
 QUANTITIES = ("gm", "gds", "gmb", "cgg", "cdd", "cgdol", "cgsol")
 
@@ -177,6 +182,22 @@ def loop_from(values, iout_ma):
     )
 
 
+# ngspice puts the sign-off shunt on every node, a MOS gate's and a MIM unit's inner node among them, so XOVER's
+# I carries it five times: its own, the two reference-side copies' gates and two units of CI
+I_SHUNTS = 5
+
+
+def integrator_gain(values):
+    """The integrating stage's DC injection over the proportional injection, at a change of Q.
+
+    The stage's output conductance, the sign-off shunts included, sets its DC gain, and the reference side's
+    copies turn its output into current against the injection copies on Q.
+    """
+    output = total(values, "xo_int_in", "gds") + total(values, "xo_int_load", "gds") + I_SHUNTS * SHUNT
+    return (total(values, "xo_int_in", "gm") / output
+            * total(values, "xo_iinject", "gm") / total(values, "xo_inject", "gm"))
+
+
 def cmim_pf(key):
     """Two of the four units of a Miller capacitor section, 1.5 fF/um2 by the process specification."""
     from importlib.util import module_from_spec, spec_from_file_location
@@ -256,7 +277,8 @@ def compare(corner, temp, vout, iout_ma, folder, netlist=NETLIST):
 
     # the driver bench holds OUT and QI with 1 F, which a transient operating point would not charge, so it
     # starts from the follower's own operating point
-    start = nodesets(folder / "op/run.log", {"xdut.ep": "xdut.e", "xdut.en": "xdut.e", "xdut.xxover.qi": "xdut.q"})
+    start = nodesets(folder / "op/run.log", {"xdut.ep": "xdut.e", "xdut.en": "xdut.e", "xdut.xxover.qi": "xdut.q",
+                                             "xdut.xxover.ii": "xdut.xxover.i"})
     major = bench("loop", ["ugf_mhz", "pm_deg", "f3db_mhz"])
     driver = bench("driver", ["driver_p_khz", "driver_n_khz", "out_v"],
                    probed(netlist, folder / "driver", probe.driver_inputs), start)
@@ -269,7 +291,7 @@ def compare(corner, temp, vout, iout_ma, folder, netlist=NETLIST):
         "hand_f3db_mhz": hand["f3db_hz"] / 1e6,
         "hand_driver_p_khz": hand["driver_p_hz"] / 1e3,
         "hand_driver_n_khz": hand["driver_n_hz"] / 1e3,
-        "hand_minor_gain": nested.minor_gain_closed(loop),
+        "hand_minor_gain": nested.minor_gain_closed(loop) * (1 + integrator_gain(values)),
         "bench_ugf_mhz": major["ugf_mhz"],
         "bench_pm_deg": major["pm_deg"],
         "bench_f3db_mhz": major["f3db_mhz"],

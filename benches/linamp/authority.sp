@@ -1,0 +1,75 @@
+linamp minor-loop authority: the largest current XOVER sets into each gate
+
+* BIAS, DAC, XOVER and both drivers alone, with E tied to VREF and the gates
+* held near their crossover levels, so each gate's current is what XOVER
+* asks of the drivers' mirrors. Both sensed currents are set far past the
+* clip for the largest pull-off and to zero for the largest push-on; the
+* integrating stage is then at a rail, since no loop closes here.
+.param code=16 isense=0
+
+Vdd vdd 0 {vdd}
+Iref 0 iref 10u
+Vt4 t4 0 {1.2*floor(code/16)}
+Vt3 t3 0 {1.2*(floor(code/8)-2*floor(code/16))}
+Vt2 t2 0 {1.2*(floor(code/4)-2*floor(code/8))}
+Vt1 t1 0 {1.2*(floor(code/2)-2*floor(code/4))}
+Vt0 t0 0 {1.2*(code-2*floor(code/2))}
+Vpg pg 0 {vdd - 0.65}
+Vng ng 0 0.65
+
+* receiving diodes as in SENSE, fed with the sensed currents
+Isp 0 gsp {isense}
+Xrp gsp gsp 0 0 la_recv_n
+Isn gsn 0 {isense}
+Xrn gsn gsn vdd vdd la_recv_p
+
+Xbias vdd 0 iref nbias pbias ncas pcas ncasd pcasd vref vsw pcg ncg linamp_bias
+Xdac vdd 0 q iref t4 t3 t2 t1 t0 linamp_dac
+Xxover vdd 0 gsp gsn q nbias pbias pushp pullp pushn pulln linamp_xover
+Xdrvp vdd 0 vref vref pg pushp pullp nbias ncasd pcasd linamp_drvp
+Xdrvn vdd 0 vref vref ng pushn pulln nbias ncasd pcasd linamp_drvn
+
+* a gate's current is positive when it raises that gate: off for PG, on for NG
+.control
+optran 1 1 1 10n 20u 0
+alterparam code=0
+alterparam isense=100u
+reset
+op
+let pg_off_0_ua = i(vpg)*1e6
+let ng_off_0_ua = -i(vng)*1e6
+print pg_off_0_ua ng_off_0_ua
+alterparam isense=0
+reset
+op
+let pg_on_0_ua = -i(vpg)*1e6
+let ng_on_0_ua = i(vng)*1e6
+print pg_on_0_ua ng_on_0_ua
+alterparam code=16
+alterparam isense=100u
+reset
+op
+let pg_off_16_ua = i(vpg)*1e6
+let ng_off_16_ua = -i(vng)*1e6
+print pg_off_16_ua ng_off_16_ua
+alterparam isense=0
+reset
+op
+let pg_on_16_ua = -i(vpg)*1e6
+let ng_on_16_ua = i(vng)*1e6
+print pg_on_16_ua ng_on_16_ua
+alterparam code=31
+alterparam isense=100u
+reset
+op
+let pg_off_31_ua = i(vpg)*1e6
+let ng_off_31_ua = -i(vng)*1e6
+print pg_off_31_ua ng_off_31_ua
+alterparam isense=0
+reset
+op
+let pg_on_31_ua = -i(vpg)*1e6
+let ng_on_31_ua = i(vng)*1e6
+print pg_on_31_ua ng_on_31_ua
+.endc
+.end
