@@ -76,7 +76,7 @@ First review
      - The fault halves Cm1. If row 2 still passes, the miss is listed and the design is not weakened.
      - The Cm1 fault (``timpa:fault:cc_halved``).
 
-The reviewers also worked through the DAC switch drive at 1.08 V, ss and -40 C, the DAC range against the spread and its 3.3 % step, the offset budget, the 1:50 sense fault, the 40 uA clip of XOVER above code 31, start-up from zero current, read bitline droop at ff and 125 C, and row 3 drive at the device level, and found them sound. Two of these did not hold on the first ``linamp`` schematic. The DAC's range of 50 % to 150 % of mid code was counted against a spread from the sense devices alone, and the schematic's crossover current spread 33.9 % in sigma at mid code, with 7 of 30 samples at tt out of the trim's reach by two code steps. Where the sensed currents passed the clip at code 31 the minor loop let go, and the crossover current ran to 67 and 177 mA in two samples. Findings 15 and 16 below took the spread to 5.2 % and every sample at least 10.8 code steps inside the range, and the clip now sits 11 to 13 uA above the top reference, about fourteen times the sigma of the paths that it compares (``doc/linamp.rst``, "Crossover error budget").
+The reviewers also worked through the DAC switch drive at 1.08 V, ss and -40 C, the DAC range against the spread and its 3.3 % step, the offset budget, the 1:50 sense fault, the 40 uA clip of XOVER above code 31, start-up from zero current, read bitline droop at ff and 125 C, and row 3 drive at the device level, and found them sound. Two of these did not hold on the first ``linamp`` schematic. The DAC's range of 50 % to 150 % of mid code was counted against a spread from the sense devices alone, and the schematic's crossover current spread 33.9 % in sigma at mid code, with 7 of 30 samples at tt out of the trim's reach by two code steps. Where the sensed currents passed the clip at code 31 the minor loop let go, and the crossover current ran to 67 and 177 mA in two samples. Findings 15 and 16 below took the spread to 5.2 % and every sample at every corner and temperature at least 10.0 code steps inside the range, and the clip now sits 11 to 13 uA above the top reference, about fourteen times the sigma of the paths that it compares (``doc/linamp.rst``, "Crossover error budget").
 
 Second review
 -------------
@@ -98,7 +98,7 @@ A second reading of the plan and the specification raised the cases below. Nothi
    * - 2
      - An amplifier whose minor loop or sense regulator oscillates at zero output current still converges in DC, still prints a bandwidth and a margin from AC about that point, and the only transient row crosses the idle region in about 13 ns. No row holds the minor loop's 45 deg.
      - An extracted transient bench steps the command slightly at each row 2 condition, with vout and iout held, and fails when the ringing does not die away. The minor-loop margin on the schematic is held at 45 deg or more.
-     - The project rows ``settle_ringing`` (``benches/linamp/settle.sp``, a 10 mV step at INP at every row 2 condition, failing a second overshoot of half the first or more), ``minor_phase_margin`` and ``minor_gain`` (``benches/linamp/minor.py``, a Tian probe in the minor loop) in ``signoff/linamp.toml`` and ``signoff/linamp_full.toml``, held on the schematic. The ``minor_injection_16x`` fault of ``signoff/linamp.toml`` raises the minor loop's injection sixteen times, which sets it oscillating at zero output current (through-current swinging from 0 to 55 mA with a period near 1 us at tt, 27 C, 1.65 V), and must fail ``settle_ringing``. The extracted form of both rows waits for the layout (``linamp:spec:*`` in ``signoff/pending``).
+     - The project rows ``settle_ringing`` (``benches/linamp/settle.sp``, a 10 mV step at INP at every row 2 condition, failing a second overshoot of half the first or more), ``minor_phase_margin`` and ``minor_gain`` (``benches/linamp/minor.py``, a Tian probe in the minor loop) in ``signoff/linamp.toml`` and ``signoff/linamp_full.toml``, held on the schematic. The ``minor_injection_8x`` fault of ``signoff/linamp.toml`` raises the minor loop's injection eight times, which sets it ringing at every output point (a second overshoot of 0.63 to 11.1 times the first), and must fail ``settle_ringing``. The extracted form of both rows waits for the layout (``linamp:spec:*`` in ``signoff/pending``).
    * - 3
      - Each pass of the pattern test reads a word only in the cycle after its write, so a decoder glitch that overwrites another word, or a 16-word file that ignores the top address bit on both ports, still passes.
      - After each pass every word is read back with WE low while WADDR and WDATA change, one pass writes the words out of address order, and the Verilog model runs the same pattern.

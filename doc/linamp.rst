@@ -158,7 +158,7 @@ The reasons below come from sizing runs of the loop bench on earlier netlists at
 Simulation
 ----------
 
-The benches in ``benches/linamp/`` are plain ngspice decks run by ``signoff run signoff/linamp.toml`` (CI form: tt 27 C, ss 125 C and ff -40 C, and 10 samples at tt) and ``signoff/linamp_full.toml`` (every corner at -40, 27 and 125 C, 30 samples). Both include ``signoff/linamp.common.toml``, which lists the cell, the benches and two simulator options. With ``rshunt=1e8`` the operating point converges from gmin or source stepping at most conditions, where without it some did not. The 100 Mohm shunt on every node draws 10 nA per volt. ``method=gear`` is for the rest. With the integrating stage in XOVER, gmin and source stepping fail at some -40 C conditions, and ngspice's transient fallback under the trapezoidal rule either stopped on a time step too small at IREF or returned a state still moving (OUT at 2.35 V for 2.8 V). Under Gear integration the fallback at ff, -40 C, 2.8 V, zero current returns the operating point that gmin stepping finds when given ``.nodeset`` values for I and its load diode, 3.5739 mA of VDD current in both (2026-12-21). Every bench carries such a ``.nodeset`` as a start, and the transient benches run under the same method. The fallback is not always right: at tt, -40 C, code 0, one sample's 20 us from zero ended with OUT at 2.24 V and I wound down to 0.36 V, a crossover current of -0.90 mA, so the reach bench reaches its codes by DC sweeps instead. In the full form the fallback still serves the loop, drive, quiescent, offset and flagdc benches at some -40 C conditions, mostly at 2.8 V, and signoff notes it. Those figures were held only against the same bench at the neighbouring output voltages (at tt, -40 C the VDD current is 3.510 mA at 2.8 V and 3.518 mA at 1.65 V, the offset 0.69 and 0.60 mV), not against a converged operating point.
+The benches in ``benches/linamp/`` are plain ngspice decks run by ``signoff run signoff/linamp.toml`` (CI form: tt 27 C, ss 125 C and ff -40 C, and 10 samples at tt) and ``signoff/linamp_full.toml`` (every corner at -40, 27 and 125 C, 30 samples). Both include ``signoff/linamp.common.toml``, which lists the cell, the benches and two simulator options. With ``rshunt=1e8`` the operating point converges from gmin or source stepping at most conditions, where without it some did not. The 100 Mohm shunt on every node draws 10 nA per volt. ``method=gear`` is for the rest. With the integrating stage in XOVER, gmin and source stepping fail at some -40 C conditions, and ngspice's transient fallback under the trapezoidal rule either stopped on a time step too small at IREF or returned a state still moving (OUT at 2.35 V for 2.8 V). Under Gear integration the fallback at ff, -40 C, 2.8 V, zero current returns the operating point that gmin stepping finds when given ``.nodeset`` values for I and its load diode, 3.5739 mA of VDD current in both (2026-12-21). Every bench carries such a ``.nodeset`` as a start, and the transient benches run under the same method. The fallback is not always right: at tt, -40 C, code 0, one sample's 20 us from zero ended with OUT at 2.24 V and I wound down to 0.36 V, a crossover current of -0.90 mA, so the reach bench reaches such a code again by DC sweeps. In the full form the fallback still serves the loop, drive, quiescent, offset and flagdc benches at some -40 C conditions, mostly at 2.8 V, and signoff notes it. Those figures were held only against the same bench at the neighbouring output voltages (at tt, -40 C the VDD current is 3.510 mA at 2.8 V and 3.518 mA at 1.65 V, the offset 0.69 and 0.60 mV), not against a converged operating point.
 
 The switching-stage source takes two forms. In the DC benches it is a behavioural current of V(OUT)/20 ohm less the voltage of a source that holds iout, so the OUT pin current is exactly iout and source stepping ramps it with the supplies. It stops following OUT outside 0.1 V to VDD - 0.1 V, because a source that follows OUT everywhere leaves OUT with no DC conductance at the first Newton step, which threw OUT to megavolts at -40 C. In the AC and transient benches it is a constant current (vout/20 less iout, or the load's mean of 82.5 mA in the flag and slew benches), so the 20 ohm load is seen alone and no large capacitor stands in the circuit. The OUT pin current then differs from iout by the offset over 20 ohm, some 0.05 mA. Every bench sets ``optran 1 1 1 10n 20u 0``, a transient operating point in 10 ns steps over 20 us when gmin and source stepping fail, because the default 100 ns steps failed at -40 C, 2.8 V and -100 mA. signoff notes that some loop and flagdc runs of the full form converged only that way.
 
@@ -228,7 +228,7 @@ The switching-stage source takes two forms. In the DC benches it is a behavioura
      - 0.6
    * - reach
      - ``reach_steps``, ``low_ma``, ``high_ma``
-     - the untrimmed bench's circuit with the code on one source, swept by DC from 16 to 0 in steps of 4 and from 16 to 31 in steps of 5 in one sample; the smaller of (2 mA - I0) and (I31 - 2 mA) over the sample's own code step, (I31 - I0) / 31, and -1 for a negative I0 or I31 under I0
+     - the untrimmed bench's circuit with the code on one source, an operating point at code 0 and one at code 31 in one sample, each reached again by a DC sweep from code 16 when it is not settled (a negative current, or OUT more than 20 mV from INP); the smaller of (2 mA - I0) and (I31 - 2 mA) over the sample's own code step, (I31 - I0) / 31, and -1 for a negative I0 or I31 under I0
      - 10
      - 1.8
    * - authority
@@ -237,12 +237,12 @@ The switching-stage source takes two forms. In the DC benches it is a behavioura
      - 0
      - 0
 
-The core-minutes are single-thread ngspice times of one run at each of the CI corners, taken from the decks of the CI-form run of 2026-12-21 on the schematic, times the runs of that form. The reach bench's cost is a single run's time at tt, 11 s, times the ten samples; at -40 C a run takes about 32 s. Its codes are reached by sweeping because at tt, -40 C a cold operating point at code 0 fell to ngspice's transient fallback in one sample, which returned a state still settling (a crossover current of -0.90 mA), where the sweep reaches 0.88 mA. The CI form also runs four faults, each a deliberate-test-bug patch applied to a copy. ``integrator_disconnected`` puts the copies on DRVP's pull and DRVN's push inputs back on QR at the size of the copies on Q, as before the integrating stage, and must fail ``trim_reach``. ``minor_injection_16x`` raises the minor loop's injection sixteen times, which sets it oscillating at zero current, and must fail the settle row (it repeats the settle bench's 27 runs, 213 s of the run). ``flag_inputs_swapped_threshold`` and ``flag_inputs_swapped_duty`` swap the FLAG comparator's inputs and must fail the flag threshold and the flag duty row. The settle bench's 5 % threshold keeps a ring that is damped within a few cycles from reading as ringing: at tt, 27 C, 0.5 V and zero current, on the netlist with 2 um receiving diodes, the step left a 1.8 % and a 1.0 % peak about a 7.7 % dip, which a 1 % threshold read as a ratio of 0.55.
+The core-minutes are single-thread ngspice times of one run at each of the CI corners, taken from the decks of the CI-form run of 2026-12-21 on the schematic, times the runs of that form. The reach bench's cost is a single run's time at tt, 11 s, times the ten samples. The sweep is there because at tt, -40 C a cold operating point at code 0 fell to ngspice's transient fallback in one sample and returned a state still settling (a crossover current of -0.90 mA), where the sweep reaches 0.88 mA; that run takes 6 min. Sweeping every code from 16 instead failed outright in three of the full form's 270 runs. The CI form also runs four faults, each a deliberate-test-bug patch applied to a copy. ``integrator_disconnected`` puts the copies on DRVP's pull and DRVN's push inputs back on QR at the size of the copies on Q, as before the integrating stage, and must fail ``trim_reach``. ``minor_injection_8x`` raises the minor loop's injection eight times, which sets it ringing at every output point, and must fail the settle row (it repeats the settle bench's 27 runs). Before the integrating stage the fault raised the injection sixteen times; with the stage in place that netlist had no operating point at ff, -40 C, 1.65 V, -100 mA, which voids the row instead of failing it, while at eight times every one of the 27 runs gives a ratio of 0.63 or more (11.1 at tt, 2.8 V, -100 mA). ``flag_inputs_swapped_threshold`` and ``flag_inputs_swapped_duty`` swap the FLAG comparator's inputs and must fail the flag threshold and the flag duty row. The settle bench's 5 % threshold keeps a ring that is damped within a few cycles from reading as ringing: at tt, 27 C, 0.5 V and zero current, on the netlist with 2 um receiving diodes, the step left a 1.8 % and a 1.0 % peak about a 7.7 % dip, which a 1 % threshold read as a ratio of 0.55.
 
 Results
 -------
 
-The full form was run on the schematic with ``signoff run signoff/linamp_full.toml`` on 2026-12-21 (FULLTIME on 8 cores). Each cell gives the worst figure over the row's conditions at that process corner and its three temperatures. Rows with samples are taken at tt, 27 C, over 30 samples, except the trim's reach, which is taken over 30 samples at each corner and temperature. The CI form gave the same worst figures wherever its conditions hold them.
+The full form was run on the schematic with ``signoff run signoff/linamp_full.toml`` on 2026-12-21 (21 min on 8 cores). Its trim-reach row ran on an earlier form of the reach deck, which set each code cold and gave one unsettled sample at tt, -40 C, so that row was run again on the present deck with ``signoff sim signoff/linamp_full.toml reach --schematic --corner tt,ss,ff --samples 30 --at temp=-40,27,125``, and its figures are those of the second run. Each cell gives the worst figure over the row's conditions at that process corner and its three temperatures. Rows with samples are taken at tt, 27 C, over 30 samples, except the trim's reach, which is taken over 30 samples at each corner and temperature. The CI form gave the same worst figures wherever its conditions hold them.
 
 .. list-table::
    :header-rows: 1
@@ -330,9 +330,9 @@ The full form was run on the schematic with ``signoff run signoff/linamp_full.to
      - 0.42 (-40 C, 2.8 V, 0 mA)
    * - trim reach, 30 samples (own row)
      - >= 2 steps
-     - REACHTT
-     - REACHSS
-     - REACHFF
+     - 10.2 (-40 C)
+     - 10.0 (-40 C)
+     - 10.3 (-40 C)
    * - untrimmed spread (stretch)
      - <= 10 %
      - 5.2 %
@@ -349,7 +349,7 @@ The full form was run on the schematic with ``signoff run signoff/linamp_full.to
      - **25.5 dB** (125 C, VDD)
      - **27.6 dB** (125 C, VDD)
 
-Row 4 waits for the trim bench, which comes with the calibration. Without mismatch the untrimmed crossover current at code 16 is 1.94, 1.95 and 1.97 mA at 0.5, 1.65 and 2.8 V (``signoff sim signoff/linamp.toml untrimmed --schematic --corner tt --samples 0 --at vout=0.5,1.65,2.8``, 2026-12-21), against 2.07 mA by design, and every sample at every corner and temperature of the full form lies at least TRIMLEAST code steps inside the trim's range (see "Crossover error budget"). Every other row of the specification and every row of the design's own holds on the schematic at every corner, temperature and sample. The flag bench's sine needs 14.4 V/us, more than the amplifier slews, so OUT follows INP late near the rails and the OUT pin current is positive for 26 % and 78 % of the period instead of the planned 32 % and 68 %. The flag is held against that current, so its figure stands.
+Row 4 waits for the trim bench, which comes with the calibration. Without mismatch the untrimmed crossover current at code 16 is 1.94, 1.95 and 1.97 mA at 0.5, 1.65 and 2.8 V (``signoff sim signoff/linamp.toml untrimmed --schematic --corner tt --samples 0 --at vout=0.5,1.65,2.8``, 2026-12-21), against 2.07 mA by design, and every sample at every corner and temperature of the full form lies at least 10.0 code steps inside the trim's range (see "Crossover error budget"). Every other row of the specification and every row of the design's own holds on the schematic at every corner, temperature and sample. The flag bench's sine needs 14.4 V/us, more than the amplifier slews, so OUT follows INP late near the rails and the OUT pin current is positive for 26 % and 78 % of the period instead of the planned 32 % and 68 %. The flag is held against that current, so its figure stands.
 
 The slew rate is the error amplifier's tail current into Cm1: 25 uA over 3.0 pF is 8.3 V/us, which the bench's 7.2 to 9.0 V/us follow, and in the slew run E sits near VREF while OUT ramps. Reaching 50 V/us with a single class-A tail needs about 150 uA in it or a sixth of Cm1, each of which moves the unity-gain frequency six times. The VDD rejection is the weaker of the two at every corner (VDDP gives 64 to 76 dB).
 
