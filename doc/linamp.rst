@@ -491,13 +491,13 @@ The levers were taken in the order of the architecture, and the first was enough
      - 0 of 30
      - 10.76
 
-The first row's figures come from a run of the reach deck on that netlist with the sign-off's seeds (2026-12-21). In two of its samples code 31 drove the crossover current to 67 and 177 mA, where the sensed currents passed XOVER's clip and the minor loop let go. The untrimmed spread stretch row is met, and the trim's reach is the project row ``trim_reach``: at least two code steps on each side of 2 mA in every sample, 10 samples in the CI form and 30 at every corner and temperature in the full form.
+The first row's figures come from a run of an earlier form of the reach deck, which set each code cold, on that netlist with the sign-off's seeds (2026-12-21). In two of its samples code 31 drove the crossover current to 67 and 177 mA, where the sensed currents passed XOVER's clip and the minor loop let go. The untrimmed spread stretch row is met, and the trim's reach is the project row ``trim_reach``: at least two code steps on each side of 2 mA in every sample, 10 samples in the CI form and 30 at every corner and temperature in the full form.
 
 The budget of the design as it stands, written by the script:
 
 .. include:: linamp_budget.rst
 
-XOVER's own diodes and copies now lead, chiefly Q's diode against QR's, whose difference the integrating stage holds at zero, with the sense devices next. The drivers' input offsets no longer set the spread.
+XOVER's own diodes and copies now lead (the group holds Q's and QR's diodes, whose difference the integrating stage holds at zero), with the sense devices next. The drivers' input offsets no longer set the spread.
 
 ``benches/linamp/authority.py`` places BIAS, DAC, XOVER and both drivers without the rest, with E tied to VREF and the gates held at VDD - 0.65 V and 0.65 V, and prints the current that XOVER sets into each gate with both sensed currents at 100 uA (pull-off) and at zero (push-on), at codes 0, 16 and 31. With no loop around it the integrating stage sits at a rail, so these are the largest currents. At tt, 27 C (``signoff sim signoff/linamp.toml authority --schematic --corner tt``, 2026-12-21):
 
