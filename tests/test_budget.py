@@ -144,7 +144,7 @@ def test_sampling_gives_every_group_its_own_netlist(tmp_path):
         seen.append((Path(path).name, seed, mismatch))
         return 2.0 + (0.01 * seed if "group0" in Path(path).name and mismatch else 0)
 
-    result = budget.sample(tmp_path, NETLIST, [("mirrors", ["A.M*"])], samples=3, workers=1, run=run)
+    result = budget.sample(tmp_path, NETLIST, [("mirrors", ["A.M*"])], samples=3, workers=1, run=run, hand_runs=False)
     assert result["nominal"] == 2.0
     assert result["groups"]["mirrors"] == [2.01, 2.02, 2.03]
     assert result["groups"][budget.REST] == [2.0, 2.0, 2.0]
@@ -159,7 +159,7 @@ def test_missing_or_garbled_simulator_output_fails(tmp_path, printed):
         return spice.parse(printed, [budget.FIGURE])[budget.FIGURE]
 
     with pytest.raises(spice.SpiceError):
-        budget.sample(tmp_path, NETLIST, [("mirrors", ["A.M*"])], samples=2, workers=1, run=run)
+        budget.sample(tmp_path, NETLIST, [("mirrors", ["A.M*"])], samples=2, workers=1, run=run, hand_runs=False)
 
 
 def test_a_missing_netlist_fails(tmp_path):

@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 CORNERS = ("tt", "ss", "ff")
@@ -66,7 +67,6 @@ def command_deck(bench, header, netlist):
 
 def command_paths(environment, program):
     """signoff's header, netlist and run folder for a command bench; exits naming any that is not set."""
-    import sys
     names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR")
     missing = [name for name in names if not environment.get(name)]
     if missing:

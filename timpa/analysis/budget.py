@@ -5,6 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from timpa import spice
+from timpa.analysis.schematic import DEFAULTS
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build/linamp/linamp.spice"
@@ -158,7 +159,6 @@ def simulate(netlist, folder, seed, mismatch=True):
 
 
 # the DAC at code 16: IREF's diode and the two output groups that conduct, with the units of each
-DEFAULTS = ".param vout=1.65 iout=0 code=16"
 DAC_DEVICES = {"reference": ("xbias.xmn0.xm1", 15), "base": ("xdac.xmbase.xm1", 15), "bit4": ("xdac.xmbit4.xm1", 16)}
 DAC_UNIT_UM2 = 2 * 4
 # the kit's HV NMOS mismatch: threshold in V um and relative mobility in um, each over the root of the area
@@ -209,7 +209,7 @@ def dac_hand(mid, step):
     return abs(per_unit) * reference_ma * relative
 
 
-def sample(folder, text, groups=GROUPS, samples=30, workers=6, run=simulate):
+def sample(folder, text, groups=GROUPS, samples=30, workers=6, run=simulate, hand_runs=True):
     """The crossover current at the nominal point, over the full draw and over each group drawing alone."""
     if samples < 2:
         raise BudgetError("a sigma needs at least two samples")
@@ -234,18 +234,16 @@ def sample(folder, text, groups=GROUPS, samples=30, workers=6, run=simulate):
         return run(path, folder / label, seed, mismatch)
 
     def hand(code):
-        if run is not simulate:
-            return None
         return spice.run(dac_deck(netlists["full"], code), folder / f"dac_{code}", dac_names())
 
     with ThreadPoolExecutor(workers) as pool:
         values = list(pool.map(one, jobs))
-        codes = list(pool.map(hand, (16, 17)))
+        codes = list(pool.map(hand, (16, 17))) if hand_runs else []
     result = {"nominal": values[0], "full": [], "groups": {group: [] for group in order}}
     for (key, _, _), value in zip(jobs[1:], values[1:]):
         (result["full"] if key == "full" else result["groups"][key]).append(value)
     result["members"] = {group: [name for name in names if owner[name] == group] for group in order}
-    if codes[0] is not None:
+    if codes:
         result["dac_hand"] = dac_hand(*codes)
     return result
 
