@@ -76,7 +76,7 @@ First review
      - The fault halves Cm1. If row 2 still passes, the miss is listed and the design is not weakened.
      - The Cm1 fault (``timpa:fault:cc_halved``).
 
-The reviewers also worked through the DAC switch drive at 1.08 V, ss and -40 C, the DAC range against the spread and its 3.3 % step, the offset budget, the 1:50 sense fault, the 40 uA clip of XOVER above code 31, start-up from zero current, read bitline droop at ff and 125 C, and row 3 drive at the device level, and found them sound. Two of these did not hold on the first ``linamp`` schematic. The DAC's range of 50 % to 150 % of mid code was counted against a spread from the sense devices alone, and the schematic's crossover current spread 33.9 % in sigma at mid code, with 7 of 30 samples at tt out of the trim's reach by two code steps. Where the sensed currents passed the clip at code 31 the minor loop let go, and the crossover current ran to 67 and 177 mA in two samples. Findings 15 and 16 below took the spread to 5.2 % and every sample at every corner and temperature at least 10.0 code steps inside the range, and the clip now sits 11 to 13 uA above the top reference, about fourteen times the sigma of the paths that it compares (``doc/linamp.rst``, "Crossover error budget").
+The reviewers also worked through the DAC switch drive at 1.08 V, ss and -40 C, the DAC range against the spread and its 3.3 % step, the offset budget, the 1:50 sense fault, the 40 uA clip of XOVER above code 31, start-up from zero current, read bitline droop at ff and 125 C, and row 3 drive at the device level, and found them sound. Three of these did not hold on the first ``linamp`` schematic. The DAC's range of 50 % to 150 % of mid code was counted against a spread from the sense devices alone, and the schematic's crossover current spread 33.9 % in sigma at mid code, with 7 of 30 samples at tt out of the trim's reach by two code steps. Where the sensed currents passed the clip at code 31 the minor loop let go, and the crossover current ran to 67 and 177 mA in two samples. Findings 15 and 16 below took the spread to 5.2 % and every sample at every corner and temperature at least 10.0 code steps inside the range, and the clip now sits 11 to 13 uA above the top reference, about fourteen times the sigma of the paths that it compares (``doc/linamp.rst``, "Crossover error budget"). Start-up from zero current did not hold either: a power-up probe of that schematic at the review of 2026-12-21 (supplies ramped from 0 to 3.3 V in 10 us, IREF 1 us after them, the configuration's shunt on) found 627 mA through both output devices at tt and 446 mA at ss, 125 C one microsecond after the bias was up, and at ff, -40 C the transient stopped on a time step too small. Without the shunt and with 50 pF alone on OUT, a prototype deck on the schematic with the integrating stage (not kept) found peaks of 325, 288 and 414 mA at tt, ss 125 C and ff -40 C. Findings 20 to 23 below are the start-up review.
 
 Second review
 -------------
@@ -133,3 +133,37 @@ One reviewer read the plan's crossover error budget against the first ``linamp``
      - Each group's sigma comes from mismatch samples in which only that group draws (``mm_ok`` set to 0 on every other part), so every term of the kit counts. The schematic's spread is stated as the pessimistic one, and the bracket is to be held again on the extracted view.
      - ``timpa.analysis.budget`` with ``tests/test_budget.py`` (a group off the crossover path keeps the nominal current on the schematic, groups in both orders, missing and garbled simulator output), the root-sum-square of the groups against the full draw within a factor of 1.5 (0.89 in the run of 2026-12-21), and the DAC group against its hand value from the kit's coefficients (0.0152 against 0.0140 mA). The extracted bracket waits for the layout (``linamp:spec:*`` in ``signoff/pending``).
 
+Review of start-up
+------------------
+
+One reviewer read the architecture's "Start-up" section against the crossover budget, the topology and the schematic. The four findings below are numbered as in that review. None is fixed on the schematic yet: the pull-off that grows past the clip, the hold-off and the start-up bench are open work of the start-up issue, and only the measurements named below exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - IREF 1 us after the supplies at tt, code 16: while the gates are held both sensed currents are zero, so the integrating stage runs to its more-current end, and once both currents pass the target it unwinds with at most 40 uA less the reference while its copies pull both gates on at 2 to 3 V/us.
+     - major
+     - The hold resets the integrating stage to its less-current end, the crossover reference rises from zero over a few microseconds after the release, and the start-up rows run again after every crossover resize.
+     - Open: no start-up bench or row yet.
+   * - 21
+     - Bias up, tt, code 31, both currents carried past the 4 mA clip: above the clip XOVER pulls each gate off with a fixed 1.5 x (40 uA less the reference), 14 uA at code 31 by the reviewer's count, against drivers' gate errors of about 30 uA sigma, so the current can stay high.
+     - major
+     - Above the clip a second path pulls both gates off with a current that grows with the through-current, past the drivers' worst gate error up to the stage's limit.
+     - Open. ``benches/linamp/pulloff.sp`` (run by the authority command) shows the case: past the clip the pull-off stays at the clipped path's 47 to 56 uA at tt, 27 C up to 600 mA, and the drivers' own gate errors over corners, temperatures and samples are in ``doc/linamp.rst``, "Crossover error budget". ``tests/test_linamp_authority.py`` lists the growth as a miss.
+   * - 22
+     - IREF absent, tt and ff, -40 C: the configuration set ``rshunt=1e8`` for every bench, 10 nA per volt on every node, which puts every undriven node at VSS, the safe side for NG, so a row could not show where leakage puts them.
+     - major
+     - Every deck sets the shunt itself and ``signoff/linamp.common.toml`` sets only Gear integration, so the start-up bench can run without it; the datasheet says what the shunt changes and where.
+     - The shunt is per deck. Open: the start-up bench's IREF-absent case.
+   * - 23
+     - A hold device in BIAS, in the control band farthest from the arrays, where the layout keeps no VDDP, would run PG and NG across the die.
+     - minor
+     - The detector stays in BIAS and sends one hold line; the hold switches sit at the gates in DRVP and DRVN, PG to VDDP at the array's edge.
+     - Open: no hold switches yet.

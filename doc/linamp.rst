@@ -158,7 +158,7 @@ The reasons below come from sizing runs of the loop bench on earlier netlists at
 Simulation
 ----------
 
-The benches in ``benches/linamp/`` are plain ngspice decks run by ``signoff run signoff/linamp.toml`` (CI form: tt 27 C, ss 125 C and ff -40 C, and 10 samples at tt) and ``signoff/linamp_full.toml`` (every corner at -40, 27 and 125 C, 30 samples). Both include ``signoff/linamp.common.toml``, which lists the cell, the benches and two simulator options. With ``rshunt=1e8`` the operating point converges from gmin or source stepping at most conditions, where without it some did not. The 100 Mohm shunt on every node draws 10 nA per volt. ``method=gear`` is for the rest. With the integrating stage in XOVER, gmin and source stepping fail at some -40 C conditions, and ngspice's transient fallback under the trapezoidal rule either stopped on a time step too small at IREF or returned a state still moving (OUT at 2.35 V for 2.8 V). Under Gear integration the fallback at ff, -40 C, 2.8 V, zero current returns the operating point that gmin stepping finds when given ``.nodeset`` values for I and its load diode, 3.5739 mA of VDD current in both (2026-12-21). Every bench carries such a ``.nodeset`` as a start, and the transient benches run under the same method. The fallback is not always right: at tt, -40 C, code 0, one sample's 20 us from zero ended with OUT at 2.24 V and I wound down to 0.36 V, a crossover current of -0.90 mA, so the reach bench reaches such a code again by DC sweeps. In the full form the fallback still serves the loop, drive, quiescent, offset and flagdc benches at some -40 C conditions, mostly at 2.8 V, and signoff notes it. Those figures were held only against the same bench at the neighbouring output voltages (at tt, -40 C the VDD current is 3.510 mA at 2.8 V and 3.518 mA at 1.65 V, the offset 0.69 and 0.60 mV), not against a converged operating point.
+The benches in ``benches/linamp/`` are plain ngspice decks run by ``signoff run signoff/linamp.toml`` (CI form: tt 27 C, ss 125 C and ff -40 C, and 10 samples at tt) and ``signoff/linamp_full.toml`` (every corner at -40, 27 and 125 C, 30 samples). Both include ``signoff/linamp.common.toml``, which lists the cell and the benches and sets Gear integration for every simulation. Each deck sets ``rshunt=1e8`` itself, so that a start-up bench can run without it: with the shunt the operating point converges from gmin or source stepping at most conditions, where without it some did not. The 100 Mohm shunt on every node draws 10 nA per volt, against the design's smallest currents: 0.04 % of the DAC's 20.7 uA at mid code on its 0.75 V output node, 0.5 % of the 2.5 uA tail of XOVER's integrating stage at the 1.3 V of its load diode, and the DC gain of that stage, which the shunt on I sets ("Circuits"). ``method=gear`` is for the rest. With the integrating stage in XOVER, gmin and source stepping fail at some -40 C conditions, and ngspice's transient fallback under the trapezoidal rule either stopped on a time step too small at IREF or returned a state still moving (OUT at 2.35 V for 2.8 V). Under Gear integration the fallback at ff, -40 C, 2.8 V, zero current returns the operating point that gmin stepping finds when given ``.nodeset`` values for I and its load diode, 3.5739 mA of VDD current in both (2026-12-21). Every bench carries such a ``.nodeset`` as a start, and the transient benches run under the same method. The fallback is not always right: at tt, -40 C, code 0, one sample's 20 us from zero ended with OUT at 2.24 V and I wound down to 0.36 V, a crossover current of -0.90 mA, so the reach bench reaches such a code again by DC sweeps. In the full form the fallback still serves the loop, drive, quiescent, offset and flagdc benches at some -40 C conditions, mostly at 2.8 V, and signoff notes it. Those figures were held only against the same bench at the neighbouring output voltages (at tt, -40 C the VDD current is 3.510 mA at 2.8 V and 3.518 mA at 1.65 V, the offset 0.69 and 0.60 mV), not against a converged operating point.
 
 The switching-stage source takes two forms. In the DC benches it is a behavioural current of V(OUT)/20 ohm less the voltage of a source that holds iout, so the OUT pin current is exactly iout and source stepping ramps it with the supplies. It stops following OUT outside 0.1 V to VDD - 0.1 V, because a source that follows OUT everywhere leaves OUT with no DC conductance at the first Newton step, which threw OUT to megavolts at -40 C. In the AC and transient benches it is a constant current (vout/20 less iout, or the load's mean of 82.5 mA in the flag and slew benches), so the 20 ohm load is seen alone and no large capacitor stands in the circuit. The OUT pin current then differs from iout by the offset over 20 ohm, some 0.05 mA. Every bench sets ``optran 1 1 1 10n 20u 0``, a transient operating point in 10 ns steps over 20 us when gmin and source stepping fail, because the default 100 ns steps failed at -40 C, 2.8 V and -100 mA. signoff notes that some loop and flagdc runs of the full form converged only that way.
 
@@ -232,8 +232,8 @@ The switching-stage source takes two forms. In the DC benches it is a behavioura
      - 10
      - 1.8
    * - authority
-     - ``pg_off_16_ua`` and eleven more
-     - ``authority.py`` runs BIAS, DAC, XOVER and both drivers alone (see "Crossover error budget"); no row judges it, so only ``signoff sim`` runs it
+     - ``pg_off_16_ua`` and eleven more; ``pg_off_10ma_ua``, ``pg_off_least_ua``, ``pg_error_ua`` and fifteen more
+     - ``authority.py`` runs BIAS, DAC, XOVER and both drivers alone, and sweeps the pull-off against the through-current in ``pulloff.sp`` beside a pair of drivers alone for their own gate error (see "Crossover error budget"); no row judges it, so only ``signoff sim`` runs it
      - 0
      - 0
 
@@ -527,6 +527,30 @@ XOVER's own diodes and copies now lead (the group holds Q's and QR's diodes, who
      - 350
 
 By hand the pull-off is (bias + clip - reference) x 0.5 x 3, the reference side's copy being off: 75, 59 and 44 uA. ``tests/test_linamp_authority.py`` holds the bench within 30 % of that at each code. It reads 12 to 27 % high because the clipped copies carry 42 and 44 uA, not 40, and the copies on Q, their drains near 2 V against the diode's 0.9 V, carry 0.57 of its current, not 0.5. The clip sits 11 to 13 uA above the top reference of 30.7 uA. With only XOVER's and the DAC's groups drawing, over the sign-off's 30 seeds at tt, 27 C, the pull-off at code 31 spreads by 1.3 uA (PG) and 1.6 uA (NG) in sigma, 0.8 and 0.9 uA of clip less reference, about a fourteenth of the margin (a copy of the authority deck on a netlist masked as in the budget, 2026-12-21, not kept). With every device drawing (``signoff sim signoff/linamp.toml authority --schematic --corner tt --samples 30``), the drivers' own gate errors at E = VREF spread the pull-off by 18 uA, and its least value over the 30 samples is 11.8 uA, at PG and code 31.
+
+The same command sweeps both sensed currents together from 0 to 6.05 mA at code 31, whose reference leaves the least clipped pull-off, with ``benches/linamp/pulloff.sp``, and prints the pull-off at each gate against the through-current (the sensed current times the sense ratio of 100), and its least value from the 4 mA clip to 600 mA. A second pair of drivers beside them, their XOVER lines open, gives the drivers' own gate error at E = VREF, each gate's current in the on sense. At tt, 27 C (``signoff sim signoff/linamp.toml authority --schematic --corner tt``, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Through-current (mA)
+     - PG pull-off (uA)
+     - NG pull-off (uA)
+   * - 2 (under the target: the open integrating stage sits at its high rail)
+     - -237
+     - -229
+   * - 4 (the clip)
+     - 47.4
+     - 52.1
+   * - 5, 10, 30, 100 and 600
+     - 51.0 to 51.1
+     - 55.8
+   * - least from 4 to 600
+     - 47.4, at 4 mA
+     - 52.1, at 4 mA
+
+Past the clip the pull-off stays at the clipped path's value, however large the through-current: this is the second state of design review finding 21, and the path that grows with the through-current is open work (``tests/test_linamp_authority.py`` lists the growth as a miss). Over tt, ss and ff at -40, 27 and 125 C with 30 samples each (``signoff sim signoff/linamp_full.toml authority --schematic --corner tt,ss,ff --at temp=-40,27,125 --samples 30``, 2026-12-21), the drivers' own gate error in the on sense has a sigma of 18.8 uA at PG and 10.1 uA at NG at tt, 27 C and reaches 59.4 uA at PG and 21.0 uA at NG (both at ff, -40 C). The least pull-off past the clip, always at 4 mA, falls to 2.6 uA at PG and 29.0 uA at NG. In 36 of the 270 runs PG's least pull-off is under that run's own PG gate error: there, once both currents are past the clip and the integrating stage has reached its low rail, XOVER pulls PG off more weakly than the drivers' own error pulls it on. NG's least pull-off is above its own gate error in every run.
 
 Plots
 -----

@@ -21,7 +21,7 @@ def load(path, name):
 
 
 def hand_off_ua(code, sizes):
-    """Pull-off with both sensed currents clipped and the integrating stage at its low rail.
+    """Pull-off with both sensed currents past the clip and the integrating stage at its low rail.
 
     Q's diode then carries bias + clip - ref, the injection copy its share of that, and the reference side's
     copy nothing, and the drivers' mirrors multiply by 3.
@@ -32,15 +32,26 @@ def hand_off_ua(code, sizes):
     return (bias + clip - reference) * sizes["xo_inject"] / 4 * 3
 
 
-@pytest.fixture(scope="module")
-def figures(tmp_path_factory):
+def run_bench(tmp_path_factory, deck, names):
+    """One of the authority command's decks on the schematic at tt, 27 C."""
     if not NETLIST.is_file():
         pytest.skip("run make first")
     authority = load(BENCH, "linamp_authority")
-    folder = tmp_path_factory.mktemp("authority")
+    folder = tmp_path_factory.mktemp(deck)
     header = folder / "header.spice"
     header.write_text(spice.header("tt", 27) + "\n")
-    return spice.run(spice.command_deck(authority.BENCH, header, NETLIST), folder / "run", authority.FIGURES)
+    return spice.run(spice.command_deck(getattr(authority, deck), header, NETLIST), folder / "run",
+                     getattr(authority, names))
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    return run_bench(tmp_path_factory, "BENCH", "FIGURES")
+
+
+@pytest.fixture(scope="module")
+def sweep(tmp_path_factory):
+    return run_bench(tmp_path_factory, "SWEEP", "SWEEP_FIGURES")
 
 
 # at tt, 27 C the clipped copies carry 42 and 44 uA, not 40, and the injection copies, their drains near 2 V
@@ -53,9 +64,77 @@ def test_the_pull_off_agrees_with_the_hand_value(figures, code):
         assert figures[f"{gate}_off_{code}_ua"] == pytest.approx(hand, rel=0.3), gate
 
 
-def test_the_pull_off_falls_as_the_code_rises(figures):
+def test_the_swept_pull_off_agrees_with_the_hand_value_at_10_ma(sweep):
+    sizes = load(ROOT / "designs/linamp/netlist.py", "linamp_netlist").SIZES
+    hand = hand_off_ua(31, sizes)
     for gate in ("pg", "ng"):
-        assert figures[f"{gate}_off_0_ua"] > figures[f"{gate}_off_16_ua"] > figures[f"{gate}_off_31_ua"]
+        assert sweep[f"{gate}_off_10ma_ua"] == pytest.approx(hand, rel=0.3), gate
+
+
+# a listed miss: design review finding 21 asks for a pull-off that grows with the through-current past the clip,
+# and the design does not have that path yet, so past the clip the pull-off stays at the clipped path's value
+@pytest.mark.xfail(strict=True, reason="finding 21: no pull-off path grows past the clip yet")
+def test_the_pull_off_grows_with_the_through_current_past_the_clip(sweep):
+    for gate in ("pg", "ng"):
+        points = [sweep[f"{gate}_off_{through}_ua"] for through in ("4ma", "5ma", "10ma", "30ma", "100ma")]
+        assert points == sorted(points), gate
+        assert points[-1] > 5 * points[0], gate
+
+
+def test_past_the_clip_the_least_pull_off_is_no_more_than_any_listed_point(sweep):
+    for gate in ("pg", "ng"):
+        least = sweep[f"{gate}_off_least_ua"]
+        listed = [sweep[f"{gate}_off_{through}_ua"] for through in ("4ma", "5ma", "10ma", "30ma", "100ma", "600ma")]
+        assert least <= min(listed) + 1e-6
+        assert least > 0
+
+
+def test_under_the_target_the_stage_pushes_on(sweep):
+    # at 2 mA both currents are under the target of code 31, so the open integrating stage sits at its high rail
+    for gate in ("pg", "ng"):
+        assert sweep[f"{gate}_off_2ma_ua"] < 0
+
+
+def stand_in(sign):
+    """Blocks whose pull-off at each gate is 100 uA plus sign x 10 uA per volt of the PMOS receiving diode's gate.
+
+    The receiving diodes are 1 kohm, so that gate sits at 1 V per mA of sensed current; the drivers' own gate
+    error reads 100 uA with their XOVER lines left open.
+    """
+    ports = {
+        "linamp_bias": "VDD VSS IREF NBIAS PBIAS NCAS PCAS NCASD PCASD VREF VSW PCG NCG",
+        "linamp_dac": "VDD VSS Q IREF T4 T3 T2 T1 T0",
+        "linamp_xover": "VDD VSS GSP GSN Q NBIAS PBIAS PUSHP PULLP PUSHN PULLN",
+        "linamp_drvp": "VDD VSS E VREF PG XPUSH XPULL NBIAS NCASD PCASD",
+        "linamp_drvn": "VDD VSS E VREF NG XPUSH XPULL NBIAS NCASD PCASD",
+    }
+    lines = [".subckt la_recv_n D G S B", "R1 D S 1k", ".ends", ".subckt la_recv_p D G S B", "R1 D S 1k", ".ends"]
+    for name, nets in ports.items():
+        lines.append(f".subckt {name} {nets}")
+        lines += [f"R{net} {net} VSS 1e9" for net in nets.split() if net != "VSS"]
+        if name == "linamp_xover":
+            lines += ["Ep PUSHP VSS GSP VSS 1", "En PULLN VSS GSP VSS 1"]
+        if name == "linamp_drvp":
+            lines.append(f"Bpg VSS PG I = 100u + {sign}*10u*v(XPUSH)")
+        if name == "linamp_drvn":
+            lines.append(f"Bng NG VSS I = 100u + {sign}*10u*v(XPULL)")
+        lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("sign, at", [(1, "4ma"), (-1, "600ma")])
+def test_the_least_pull_off_is_found_whichever_way_it_runs(tmp_path, sign, at):
+    netlist = tmp_path / "stand_in.spice"
+    netlist.write_text(stand_in(sign))
+    authority = load(BENCH, "linamp_authority")
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header("tt", 27) + "\n")
+    figures = spice.run(spice.command_deck(authority.SWEEP, header, netlist), tmp_path / "run", authority.SWEEP_FIGURES)
+    for gate in ("pg", "ng"):
+        assert figures[f"{gate}_off_least_ua"] == pytest.approx(figures[f"{gate}_off_{at}_ua"], rel=1e-3)
+        assert figures[f"{gate}_off_10ma_ua"] == pytest.approx(100 + sign * 10 * 0.1, rel=1e-3)
+        # the open drivers' gates carry the stand-in's 100 uA in the off sense, -100 uA in the on sense
+        assert figures[f"{gate}_error_ua"] == pytest.approx(-100, rel=1e-3)
 
 
 def test_a_missing_environment_fails():

@@ -158,10 +158,11 @@ REACH = ["low_ma", "high_ma", "step_ma", "low_steps", "high_steps", "reach_steps
     (2 - 2.1 * 0.05, 0.05, 2.1),
 ])
 def test_reach_takes_the_smaller_margin(tmp_path, low, step, expected):
+    # the deck's 100 Mohm shunt draws 10 nA per volt from each node, about 0.08 uA on the stand-in's supply
     figures = run(tmp_path, "reach", REACH, icross=low * 1e-3, icross_step=step * 1e-3)
-    assert figures["low_ma"] == pytest.approx(low, abs=1e-6)
-    assert figures["high_ma"] == pytest.approx(low + 31 * step, abs=1e-6)
-    assert figures["reach_steps"] == pytest.approx(expected, rel=1e-4)
+    assert figures["low_ma"] == pytest.approx(low, abs=2e-4)
+    assert figures["high_ma"] == pytest.approx(low + 31 * step, abs=2e-4)
+    assert figures["reach_steps"] == pytest.approx(expected, rel=5e-3)
     assert figures["reach_steps"] == pytest.approx(min(figures["low_steps"], figures["high_steps"]), rel=1e-9)
 
 

@@ -7,6 +7,10 @@ linamp minor-loop authority: the largest current XOVER sets into each gate
 * integrating stage is then at a rail, since no loop closes here.
 .param code=16 isense=0
 
+* a 100 Mohm shunt on every node (10 nA per volt), with which the operating point
+* converges from gmin or source stepping at most conditions
+.option rshunt=1e8
+
 Vdd vdd 0 {vdd}
 Iref 0 iref 10u
 Vt4 t4 0 {1.2*floor(code/16)}

@@ -6,6 +6,10 @@ linamp sourced and sunk current within 50 mV of the zero-current output
 * step; without that the first step threw OUT to megavolts at -40 C.
 .param vout=1.65 iout=0 code=16
 
+* a 100 Mohm shunt on every node (10 nA per volt), with which the operating point
+* converges from gmin or source stepping at most conditions
+.option rshunt=1e8
+
 Vdd vdd 0 {vdd}
 Vddp vddp 0 {vdd}
 Vinp inp 0 {vout}

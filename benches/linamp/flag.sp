@@ -7,6 +7,10 @@ linamp DUTY against the sign of the OUT pin current, 2 MHz sine at INP
 * source that follows OUT would leave OUT without DC conductance at the first
 * Newton step. Vpin carries the OUT pin current, and INN is on the load side.
 .param vout=1.65 iout=0 code=16
+
+* a 100 Mohm shunt on every node (10 nA per volt), with which the operating point
+* converges from gmin or source stepping at most conditions
+.option rshunt=1e8
 .param shift=30m
 .csparam vdd_half={vdd/2}
 .csparam source_dc={1.65/20 - shift}

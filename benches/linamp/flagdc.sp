@@ -7,6 +7,10 @@ linamp DUTY against the sign of the OUT pin current, DC sweep
 .param vout=1.65 iout=0 code=16
 .csparam vdd_half={vdd/2}
 
+* a 100 Mohm shunt on every node (10 nA per volt), with which the operating point
+* converges from gmin or source stepping at most conditions
+.option rshunt=1e8
+
 Vdd vdd 0 {vdd}
 Vddp vddp 0 {vdd}
 Vinp inp 0 {vout}

@@ -4,6 +4,10 @@ linamp supply rejection from VDD and from VDDP to OUT at 1 MHz
 * AC runs see the 20 ohm load alone, as in the loop bench.
 .param vout=1.65 iout=0 code=16
 
+* a 100 Mohm shunt on every node (10 nA per volt), with which the operating point
+* converges from gmin or source stepping at most conditions
+.option rshunt=1e8
+
 Vdd vdd 0 dc {vdd} ac 0
 Vddp vddp 0 dc {vdd} ac 0
 Vinp inp 0 dc {vout} ac 0

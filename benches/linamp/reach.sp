@@ -9,6 +9,10 @@ linamp trim reach: crossover current at codes 0 and 31 in one mismatch sample
 * over it.
 .param vout=1.65 iout=0 code=16
 
+* a 100 Mohm shunt on every node (10 nA per volt), with which the operating point
+* converges from gmin or source stepping at most conditions
+.option rshunt=1e8
+
 Vdd vdd 0 {vdd}
 Vddp vddp 0 {vdd}
 Vinp inp 0 {vout}

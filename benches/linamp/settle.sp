@@ -6,6 +6,10 @@ linamp settling of a 10 mV step at INP, vout and iout held
 .csparam tstep={tstep}
 .csparam step={step}
 
+* a 100 Mohm shunt on every node (10 nA per volt), with which the operating point
+* converges from gmin or source stepping at most conditions
+.option rshunt=1e8
+
 Vdd vdd 0 {vdd}
 Vddp vddp 0 {vdd}
 Vinp inp 0 pwl(0 {vout} {tstep} {vout} {tstep + 1n} {vout + step})

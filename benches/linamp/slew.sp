@@ -4,6 +4,10 @@ linamp slew rate of a 0.5 V to 2.8 V step at INP and back
 * step, 1.65 V over 20 ohm, as in the flag bench.
 .param vout=1.65 iout=0 code=16
 
+* a 100 Mohm shunt on every node (10 nA per volt), with which the operating point
+* converges from gmin or source stepping at most conditions
+.option rshunt=1e8
+
 Vdd vdd 0 {vdd}
 Vddp vddp 0 {vdd}
 Vinp inp 0 pwl(0 0.5 200n 0.5 201n 2.8 700n 2.8 701n 0.5)
