@@ -156,7 +156,7 @@ One reviewer read the architecture's "Start-up" section against the crossover bu
      - Bias up, tt, code 31, both currents carried past the 4 mA clip: above the clip XOVER pulls each gate off with a fixed 1.5 x (40 uA less the reference), 14 uA at code 31 by the reviewer's count, against drivers' gate errors of about 30 uA sigma, so the current can stay high.
      - major
      - Above the clip a second path pulls both gates off with a current that grows with the through-current, past the drivers' worst gate error up to the stage's limit.
-     - Open. ``benches/linamp/pulloff.sp`` (run by the authority command) shows the case: past the clip the pull-off stays at the clipped path's 47 to 56 uA at tt, 27 C up to 600 mA, and the drivers' own gate errors over corners, temperatures and samples are in ``doc/linamp.rst``, "Crossover error budget". ``tests/test_linamp_authority.py`` lists the growth as a miss.
+     - Open. The pull-off sweep of ``benches/linamp/authority.sp`` shows the case: past the clip the pull-off stays at the clipped path's 47 to 56 uA at tt, 27 C up to 600 mA, and the drivers' own gate errors over corners, temperatures and samples are in ``doc/linamp.rst``, "Crossover error budget". ``tests/test_linamp_authority.py`` lists the growth as a miss.
    * - 22
      - IREF absent, tt and ff, -40 C: the configuration set ``rshunt=1e8`` for every bench, 10 nA per volt on every node, which puts every undriven node at VSS, the safe side for NG, so a row could not show where leakage puts them.
      - major

@@ -233,7 +233,7 @@ The switching-stage source takes two forms. In the DC benches it is a behavioura
      - 1.8
    * - authority
      - ``pg_off_16_ua`` and eleven more; ``pg_off_10ma_ua``, ``pg_off_least_ua``, ``pg_error_ua`` and fifteen more
-     - ``authority.py`` runs BIAS, DAC, XOVER and both drivers alone, and sweeps the pull-off against the through-current in ``pulloff.sp`` beside a pair of drivers alone for their own gate error (see "Crossover error budget"); no row judges it, so only ``signoff sim`` runs it
+     - ``authority.py`` runs BIAS, DAC, XOVER and both drivers alone, sweeps the pull-off against the through-current, and reads a pair of drivers alone for their own gate error (see "Crossover error budget"); no row judges it, so only ``signoff sim`` runs it
      - 0
      - 0
 
@@ -528,7 +528,7 @@ XOVER's own diodes and copies now lead (the group holds Q's and QR's diodes, who
 
 By hand the pull-off is (bias + clip - reference) x 0.5 x 3, the reference side's copy being off: 75, 59 and 44 uA. ``tests/test_linamp_authority.py`` holds the bench within 30 % of that at each code. It reads 12 to 27 % high because the clipped copies carry 42 and 44 uA, not 40, and the copies on Q, their drains near 2 V against the diode's 0.9 V, carry 0.57 of its current, not 0.5. The clip sits 11 to 13 uA above the top reference of 30.7 uA. With only XOVER's and the DAC's groups drawing, over the sign-off's 30 seeds at tt, 27 C, the pull-off at code 31 spreads by 1.3 uA (PG) and 1.6 uA (NG) in sigma, 0.8 and 0.9 uA of clip less reference, about a fourteenth of the margin (a copy of the authority deck on a netlist masked as in the budget, 2026-12-21, not kept). With every device drawing (``signoff sim signoff/linamp.toml authority --schematic --corner tt --samples 30``), the drivers' own gate errors at E = VREF spread the pull-off by 18 uA, and its least value over the 30 samples is 11.8 uA, at PG and code 31.
 
-The same command sweeps both sensed currents together from 0 to 6.05 mA at code 31, whose reference leaves the least clipped pull-off, with ``benches/linamp/pulloff.sp``, and prints the pull-off at each gate against the through-current (the sensed current times the sense ratio of 100), and its least value from the 4 mA clip to 600 mA. A second pair of drivers beside them, their XOVER lines open, gives the drivers' own gate error at E = VREF, each gate's current in the on sense. At tt, 27 C (``signoff sim signoff/linamp.toml authority --schematic --corner tt``, 2026-12-21):
+The same deck then sweeps both sensed currents together from 0 to 6.05 mA at code 31, whose reference leaves the least clipped pull-off, and prints the pull-off at each gate against the through-current (the sensed current times the sense ratio of 100), and its least value from the 4 mA clip to 600 mA. A second pair of drivers on a BIAS of their own, their XOVER lines open, gives the drivers' own gate error at E = VREF, each gate's current in the on sense. At tt, 27 C (``signoff sim signoff/linamp.toml authority --schematic --corner tt``, 2026-12-21):
 
 .. list-table::
    :header-rows: 1
@@ -541,16 +541,16 @@ The same command sweeps both sensed currents together from 0 to 6.05 mA at code 
      - -237
      - -229
    * - 4 (the clip)
-     - 47.4
+     - 47.3
      - 52.1
    * - 5, 10, 30, 100 and 600
-     - 51.0 to 51.1
-     - 55.8
+     - 51.3 to 51.4
+     - 56.1
    * - least from 4 to 600
-     - 47.4, at 4 mA
+     - 47.3, at 4 mA
      - 52.1, at 4 mA
 
-Past the clip the pull-off stays at the clipped path's value, however large the through-current: this is the second state of design review finding 21, and the path that grows with the through-current is open work (``tests/test_linamp_authority.py`` lists the growth as a miss). Over tt, ss and ff at -40, 27 and 125 C with 30 samples each (``signoff sim signoff/linamp_full.toml authority --schematic --corner tt,ss,ff --at temp=-40,27,125 --samples 30``, 2026-12-21), the drivers' own gate error in the on sense has a sigma of 18.8 uA at PG and 10.1 uA at NG at tt, 27 C and reaches 59.4 uA at PG and 21.0 uA at NG (both at ff, -40 C). The least pull-off past the clip, always at 4 mA, falls to 2.6 uA at PG and 29.0 uA at NG. In 36 of the 270 runs PG's least pull-off is under that run's own PG gate error: there, once both currents are past the clip and the integrating stage has reached its low rail, XOVER pulls PG off more weakly than the drivers' own error pulls it on. NG's least pull-off is above its own gate error in every run.
+Past the clip the pull-off stays at the clipped path's value, however large the through-current: this is the second state of design review finding 21, and the path that grows with the through-current is open work (``tests/test_linamp_authority.py`` lists the growth as a miss). Over tt, ss and ff at -40, 27 and 125 C with 30 samples each (``signoff sim signoff/linamp_full.toml authority --schematic --corner tt,ss,ff --at temp=-40,27,125 --samples 30``, 2026-12-21), the drivers' own gate error in the on sense has a sigma of 15.9 uA at PG and 11.5 uA at NG at tt, 27 C and reaches 59.0 uA at PG and 34.0 uA at NG (both at ff, -40 C). The least pull-off past the clip, always at 4 mA, falls to 2.6 uA at PG and 29.0 uA at NG. The second pair of drivers draws its own mismatch, so in each run it stands for another sample of the drivers, not for the pair that XOVER drives. In 19 of the 270 runs PG's least pull-off is under that second pair's PG gate error, and in 1 run NG's: once both currents are past the clip and the integrating stage has reached its low rail, a pull-off that small loses to a gate error that large.
 
 Plots
 -----

@@ -32,26 +32,15 @@ def hand_off_ua(code, sizes):
     return (bias + clip - reference) * sizes["xo_inject"] / 4 * 3
 
 
-def run_bench(tmp_path_factory, deck, names):
-    """One of the authority command's decks on the schematic at tt, 27 C."""
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
     if not NETLIST.is_file():
         pytest.skip("run make first")
     authority = load(BENCH, "linamp_authority")
-    folder = tmp_path_factory.mktemp(deck)
+    folder = tmp_path_factory.mktemp("authority")
     header = folder / "header.spice"
     header.write_text(spice.header("tt", 27) + "\n")
-    return spice.run(spice.command_deck(getattr(authority, deck), header, NETLIST), folder / "run",
-                     getattr(authority, names))
-
-
-@pytest.fixture(scope="module")
-def figures(tmp_path_factory):
-    return run_bench(tmp_path_factory, "BENCH", "FIGURES")
-
-
-@pytest.fixture(scope="module")
-def sweep(tmp_path_factory):
-    return run_bench(tmp_path_factory, "SWEEP", "SWEEP_FIGURES")
+    return spice.run(spice.command_deck(authority.BENCH, header, NETLIST), folder / "run", authority.FIGURES)
 
 
 # at tt, 27 C the clipped copies carry 42 and 44 uA, not 40, and the injection copies, their drains near 2 V
@@ -64,35 +53,40 @@ def test_the_pull_off_agrees_with_the_hand_value(figures, code):
         assert figures[f"{gate}_off_{code}_ua"] == pytest.approx(hand, rel=0.3), gate
 
 
-def test_the_swept_pull_off_agrees_with_the_hand_value_at_10_ma(sweep):
+def test_the_pull_off_falls_as_the_code_rises(figures):
+    for gate in ("pg", "ng"):
+        assert figures[f"{gate}_off_0_ua"] > figures[f"{gate}_off_16_ua"] > figures[f"{gate}_off_31_ua"]
+
+
+def test_the_swept_pull_off_agrees_with_the_hand_value_at_10_ma(figures):
     sizes = load(ROOT / "designs/linamp/netlist.py", "linamp_netlist").SIZES
     hand = hand_off_ua(31, sizes)
     for gate in ("pg", "ng"):
-        assert sweep[f"{gate}_off_10ma_ua"] == pytest.approx(hand, rel=0.3), gate
+        assert figures[f"{gate}_off_10ma_ua"] == pytest.approx(hand, rel=0.3), gate
 
 
 # a listed miss: design review finding 21 asks for a pull-off that grows with the through-current past the clip,
 # and the design does not have that path yet, so past the clip the pull-off stays at the clipped path's value
 @pytest.mark.xfail(strict=True, reason="finding 21: no pull-off path grows past the clip yet")
-def test_the_pull_off_grows_with_the_through_current_past_the_clip(sweep):
+def test_the_pull_off_grows_with_the_through_current_past_the_clip(figures):
     for gate in ("pg", "ng"):
-        points = [sweep[f"{gate}_off_{through}_ua"] for through in ("4ma", "5ma", "10ma", "30ma", "100ma")]
+        points = [figures[f"{gate}_off_{through}_ua"] for through in ("4ma", "5ma", "10ma", "30ma", "100ma")]
         assert points == sorted(points), gate
         assert points[-1] > 5 * points[0], gate
 
 
-def test_past_the_clip_the_least_pull_off_is_no_more_than_any_listed_point(sweep):
+def test_past_the_clip_the_least_pull_off_is_no_more_than_any_listed_point(figures):
     for gate in ("pg", "ng"):
-        least = sweep[f"{gate}_off_least_ua"]
-        listed = [sweep[f"{gate}_off_{through}_ua"] for through in ("4ma", "5ma", "10ma", "30ma", "100ma", "600ma")]
+        least = figures[f"{gate}_off_least_ua"]
+        listed = [figures[f"{gate}_off_{through}_ua"] for through in ("4ma", "5ma", "10ma", "30ma", "100ma", "600ma")]
         assert least <= min(listed) + 1e-6
         assert least > 0
 
 
-def test_under_the_target_the_stage_pushes_on(sweep):
+def test_under_the_target_the_stage_pushes_on(figures):
     # at 2 mA both currents are under the target of code 31, so the open integrating stage sits at its high rail
     for gate in ("pg", "ng"):
-        assert sweep[f"{gate}_off_2ma_ua"] < 0
+        assert figures[f"{gate}_off_2ma_ua"] < 0
 
 
 def stand_in(sign):
@@ -129,7 +123,7 @@ def test_the_least_pull_off_is_found_whichever_way_it_runs(tmp_path, sign, at):
     authority = load(BENCH, "linamp_authority")
     header = tmp_path / "header.spice"
     header.write_text(spice.header("tt", 27) + "\n")
-    figures = spice.run(spice.command_deck(authority.SWEEP, header, netlist), tmp_path / "run", authority.SWEEP_FIGURES)
+    figures = spice.run(spice.command_deck(authority.BENCH, header, netlist), tmp_path / "run", authority.FIGURES)
     for gate in ("pg", "ng"):
         assert figures[f"{gate}_off_least_ua"] == pytest.approx(figures[f"{gate}_off_{at}_ua"], rel=1e-3)
         assert figures[f"{gate}_off_10ma_ua"] == pytest.approx(100 + sign * 10 * 0.1, rel=1e-3)

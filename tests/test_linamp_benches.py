@@ -150,6 +150,10 @@ def test_untrimmed_reads_the_code(tmp_path):
 
 REACH = ["low_ma", "high_ma", "step_ma", "low_steps", "high_steps", "reach_steps"]
 
+# the deck's 100 Mohm shunt on the stand-in's VDDP (3.3 V), drive and OUT (1.65 V each), which the VDDP current
+# carries, and on IMON (1.65 V), which Vimon feeds and so takes off the IMON current
+SHUNT_MA = (3.3 + 3 * 1.65) / 1e8 * 1e3
+
 
 @pytest.mark.parametrize("low, step, expected", [
     (1.0, 0.0667, 1.0 / 0.0667),
@@ -158,11 +162,12 @@ REACH = ["low_ma", "high_ma", "step_ma", "low_steps", "high_steps", "reach_steps
     (2 - 2.1 * 0.05, 0.05, 2.1),
 ])
 def test_reach_takes_the_smaller_margin(tmp_path, low, step, expected):
-    # the deck's 100 Mohm shunt draws 10 nA per volt from each node, about 0.08 uA on the stand-in's supply
     figures = run(tmp_path, "reach", REACH, icross=low * 1e-3, icross_step=step * 1e-3)
-    assert figures["low_ma"] == pytest.approx(low, abs=2e-4)
-    assert figures["high_ma"] == pytest.approx(low + 31 * step, abs=2e-4)
-    assert figures["reach_steps"] == pytest.approx(expected, rel=5e-3)
+    assert figures["low_ma"] == pytest.approx(low + SHUNT_MA, abs=1e-6)
+    assert figures["high_ma"] == pytest.approx(low + 31 * step + SHUNT_MA, abs=1e-6)
+    margins = ((2 - low - SHUNT_MA) / step, (low + 31 * step + SHUNT_MA - 2) / step)
+    assert min((2 - low) / step, (low + 31 * step - 2) / step) == pytest.approx(expected, rel=1e-9)
+    assert figures["reach_steps"] == pytest.approx(min(margins), rel=1e-4)
     assert figures["reach_steps"] == pytest.approx(min(figures["low_steps"], figures["high_steps"]), rel=1e-9)
 
 

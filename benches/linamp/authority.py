@@ -1,5 +1,4 @@
-"""Runs benches/linamp/authority.sp and benches/linamp/pulloff.sp on signoff's netlist, whose blocks they place
-without the linamp top."""
+"""Runs benches/linamp/authority.sp on signoff's netlist, whose blocks it places without the linamp top."""
 import os
 import sys
 from pathlib import Path
@@ -7,23 +6,21 @@ from pathlib import Path
 from timpa import spice
 
 BENCH = Path(__file__).with_name("authority.sp")
-SWEEP = Path(__file__).with_name("pulloff.sp")
 CODES = (0, 16, 31)
-FIGURES = [f"{gate}_{side}_{code}_ua" for code in CODES for side in ("off", "on") for gate in ("pg", "ng")]
 # through-currents in the stage at which the sweep reads the pull-off, and the least from the clip up
 THROUGH = ("2ma", "4ma", "5ma", "10ma", "30ma", "100ma", "600ma", "least")
-SWEEP_FIGURES = (["pg_error_ua", "ng_error_ua"]
-                 + [f"{gate}_off_{through}_ua" for through in THROUGH for gate in ("pg", "ng")])
+FIGURES = ([f"{gate}_{side}_{code}_ua" for code in CODES for side in ("off", "on") for gate in ("pg", "ng")]
+           + ["pg_error_ua", "ng_error_ua"]
+           + [f"{gate}_off_{through}_ua" for through in THROUGH for gate in ("pg", "ng")])
 
 
 def main(environment=os.environ):
     header, netlist, folder = spice.command_paths(environment, "authority.py")
     try:
         figures = spice.run(spice.command_deck(BENCH, header, netlist), folder / "authority", FIGURES)
-        figures |= spice.run(spice.command_deck(SWEEP, header, netlist), folder / "pulloff", SWEEP_FIGURES)
     except (OSError, spice.SpiceError) as error:
         sys.exit(f"authority.py: {error}")
-    for name in FIGURES + SWEEP_FIGURES:
+    for name in FIGURES:
         print(f"{name} = {figures[name]:.6g}")
 
 

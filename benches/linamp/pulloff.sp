@@ -1,73 +1,0 @@
-linamp pull-off against the through-current, and the drivers' own gate error
-
-* BIAS, DAC, XOVER and both drivers alone at code 31, whose reference leaves
-* the least proportional pull-off, with E tied to VREF and the gates held near
-* their crossover levels, as in the authority bench. Both sensed currents are
-* the through-current over the sense ratio of 100, swept from 0 to 6 mA (600 mA
-* in the stage); each gate's pull-off is its current in the off sense. A
-* second circuit holds the drivers alone, their XOVER lines left open, so that
-* each gate's current in the on sense is the drivers' own gate error.
-.param code=31
-
-* a 100 Mohm shunt on every node (10 nA per volt), with which the operating point
-* converges from gmin or source stepping at most conditions
-.option rshunt=1e8
-
-Vdd vdd 0 {vdd}
-Iref 0 iref 10u
-Vt4 t4 0 {1.2*floor(code/16)}
-Vt3 t3 0 {1.2*(floor(code/8)-2*floor(code/16))}
-Vt2 t2 0 {1.2*(floor(code/4)-2*floor(code/8))}
-Vt1 t1 0 {1.2*(floor(code/2)-2*floor(code/4))}
-Vt0 t0 0 {1.2*(code-2*floor(code/2))}
-Vpg pg 0 {vdd - 0.65}
-Vng ng 0 0.65
-
-* receiving diodes as in SENSE, fed with the sensed currents
-Vs s 0 0
-Bsp 0 gsp I = v(s)
-Xrp gsp gsp 0 0 la_recv_n
-Bsn gsn 0 I = v(s)
-Xrn gsn gsn vdd vdd la_recv_p
-
-Xbias vdd 0 iref nbias pbias ncas pcas ncasd pcasd vref vsw pcg ncg linamp_bias
-Xdac vdd 0 q iref t4 t3 t2 t1 t0 linamp_dac
-Xxover vdd 0 gsp gsn q nbias pbias pushp pullp pushn pulln linamp_xover
-Xdrvp vdd 0 vref vref pg pushp pullp nbias ncasd pcasd linamp_drvp
-Xdrvn vdd 0 vref vref ng pushn pulln nbias ncasd pcasd linamp_drvn
-
-* the drivers alone
-Vpg2 pg2 0 {vdd - 0.65}
-Vng2 ng2 0 0.65
-Xdrvp2 vdd 0 vref vref pg2 pushp2 pullp2 nbias ncasd pcasd linamp_drvp
-Xdrvn2 vdd 0 vref vref ng2 pushn2 pulln2 nbias ncasd pcasd linamp_drvn
-
-.control
-optran 1 1 1 10n 20u 0
-op
-let pg_error_ua = -i(vpg2)*1e6
-let ng_error_ua = i(vng2)*1e6
-print pg_error_ua ng_error_ua
-dc vs 0 6.05m 10u
-let pg_off = i(vpg)*1e6
-let ng_off = -i(vng)*1e6
-meas dc pg_off_2ma_ua find pg_off at=20u
-meas dc ng_off_2ma_ua find ng_off at=20u
-meas dc pg_off_4ma_ua find pg_off at=40u
-meas dc ng_off_4ma_ua find ng_off at=40u
-meas dc pg_off_5ma_ua find pg_off at=50u
-meas dc ng_off_5ma_ua find ng_off at=50u
-meas dc pg_off_10ma_ua find pg_off at=100u
-meas dc ng_off_10ma_ua find ng_off at=100u
-meas dc pg_off_30ma_ua find pg_off at=300u
-meas dc ng_off_30ma_ua find ng_off at=300u
-meas dc pg_off_100ma_ua find pg_off at=1m
-meas dc ng_off_100ma_ua find ng_off at=1m
-meas dc pg_off_600ma_ua find pg_off at=6m
-meas dc ng_off_600ma_ua find ng_off at=6m
-* the least over the sweep from the 4 mA clip, point 4 of 10 uA steps, to 600 mA, point 600
-let pg_off_least_ua = vecmin(pg_off[4,600])
-let ng_off_least_ua = vecmin(ng_off[4,600])
-print pg_off_least_ua ng_off_least_ua
-.endc
-.end
