@@ -136,7 +136,7 @@ One reviewer read the plan's crossover error budget against the first ``linamp``
 Review of start-up
 ------------------
 
-One reviewer read the architecture's "Start-up" section against the crossover budget, the topology and the schematic. The four findings below are numbered as in that review. None is fixed on the schematic yet: the pull-off that grows past the clip, the hold-off and the start-up bench are open work of the start-up issue, and only the measurements named below exist.
+One reviewer read the architecture's "Start-up" section against the crossover budget, the topology and the schematic. The four findings below are numbered as in that review. Each is fixed on the schematic, and its rows hold there in the CI form (``doc/linamp.rst``, "Start-up"); the layout does not exist yet, so each row stands in ``signoff/pending`` with every other linamp row.
 
 .. list-table::
    :header-rows: 1
@@ -151,19 +151,19 @@ One reviewer read the architecture's "Start-up" section against the crossover bu
      - IREF 1 us after the supplies at tt, code 16: while the gates are held both sensed currents are zero, so the integrating stage runs to its more-current end, and once both currents pass the target it unwinds with at most 40 uA less the reference while its copies pull both gates on at 2 to 3 V/us.
      - major
      - The hold resets the integrating stage to its less-current end, the crossover reference rises from zero over a few microseconds after the release, and the start-up rows run again after every crossover resize.
-     - Open: no start-up bench or row yet.
+     - The hold holds I at VSS and E at VREF, and releases about 4 us after the detector sees the bias, once the drivers' cascode bias has followed NBIAS; the DAC's soft start then takes about 4 us. Rows ``startup_end`` and ``startup_peak`` of ``benches/linamp/startup.py`` (starts 1 to 4, codes 0, 16 and 31). A first form of the hold (not kept), which let go as soon as a copy of IREF passed its pull-up and left E free, peaked at 97 to 165 mA after the release at the three CI corners (code 16, IREF 1 us late), because NBIAS and the drivers' cascode bias were still rising and E sat 0.24 V under VREF.
    * - 21
      - Bias up, tt, code 31, both currents carried past the 4 mA clip: above the clip XOVER pulls each gate off with a fixed 1.5 x (40 uA less the reference), 14 uA at code 31 by the reviewer's count, against drivers' gate errors of about 30 uA sigma, so the current can stay high.
      - major
      - Above the clip a second path pulls both gates off with a current that grows with the through-current, past the drivers' worst gate error up to the stage's limit.
-     - Open. The pull-off sweep of ``benches/linamp/authority.sp`` shows the case: past the clip the pull-off stays at the clipped path's 47 to 56 uA at tt, 27 C up to 600 mA, and the drivers' own gate errors over corners, temperatures and samples are in ``doc/linamp.rst``, "Crossover error budget". ``tests/test_linamp_authority.py`` lists the growth as a miss.
+     - XOVER's stack path: each side's quarter copy less 10 uA, the smaller of the two excesses at 1:2 into both drivers, 15 uA at each gate per mA of through-current by hand. The sweep of ``benches/linamp/authority.sp`` rises from about 49 uA at the 4 mA clip to 70 uA at 5 mA and 137 to 161 uA at 10 mA over the full form's nine corner runs. ``tests/test_linamp_authority.py`` holds the growth, the stack gain against the hand value, and a copy without the stack copies whose growth stops; the restart rows (starts 5 and 6 of ``startup_end``) force the high state with the bias up and must come back.
    * - 22
      - IREF absent, tt and ff, -40 C: the configuration set ``rshunt=1e8`` for every bench, 10 nA per volt on every node, which puts every undriven node at VSS, the safe side for NG, so a row could not show where leakage puts them.
      - major
      - Every deck sets the shunt itself and ``signoff/linamp.common.toml`` sets only Gear integration, so the start-up bench can run without it; the datasheet says what the shunt changes and where.
-     - The shunt is per deck. Open: the start-up bench's IREF-absent case.
+     - The start-up, IREF-absent and hold decks run without the shunt. Row ``absent_through`` (``benches/linamp/absent.sp``) starts the gates and the detector's nodes at each rail in turn with IREF absent, and the ``gate_hold_removed`` fault must fail it.
    * - 23
      - A hold device in BIAS, in the control band farthest from the arrays, where the layout keeps no VDDP, would run PG and NG across the die.
      - minor
      - The detector stays in BIAS and sends one hold line; the hold switches sit at the gates in DRVP and DRVN, PG to VDDP at the array's edge.
-     - Open: no hold switches yet.
+     - BIAS sends HOLD and HOLDB; DRVP's hold switch takes PG to VDDP (a port of DRVP) and DRVN's takes NG to VSS. Rows ``hold_leak_pg`` and ``hold_leak_ng`` hold their leakage, off with the whole supply across them.

@@ -51,7 +51,7 @@ The pin list follows this order, and the top subcircuit's ports are checked agai
 Blocks
 ------
 
-Each block is a subcircuit of its own (``linamp_bias`` and so on), so the netlist reads as the block diagram. The supply currents were measured by ``python3 benches/linamp/blocks.py build/linamp/blocks`` on 2026-12-21 (tt, 27 C, vout 1.65 V, zero OUT pin current, code 16), which meters each block's VDD and VDDP connection in a copy of the netlist.
+Each block is a subcircuit of its own (``linamp_bias`` and so on), so the netlist reads as the block diagram. The supply currents were measured by ``python3 benches/linamp/blocks.py build/linamp/blocks`` on 2026-12-22 (tt, 27 C, vout 1.65 V, zero OUT pin current, code 16), which meters each block's VDD and VDDP connection in a copy of the netlist.
 
 .. list-table::
    :header-rows: 1
@@ -62,19 +62,19 @@ Each block is a subcircuit of its own (``linamp_bias`` and so on), so the netlis
      - VDD current
      - Plan
    * - BIAS
-     - IREF into the master diode, bias lines of 2.5 uA units, cascode gates, VREF and VSW at VDD/2, output cascode gates
-     - 106 uA
+     - IREF into the master diode, bias lines of 2.5 uA units, cascode gates, VREF and VSW at VDD/2, output cascode gates, the bias detector and its HOLD and HOLDB lines
+     - 108 uA
      - 0.10 mA
    * - EA
-     - rail-to-rail error amplifier with tail steering, folded cascode into E
+     - rail-to-rail error amplifier with tail steering, folded cascode into E, E held at VREF during the hold
      - 92 uA
      - 0.40 mA
    * - DRVP
-     - NMOS pair from E against VREF, 1:3 push, 1:1 turn-around and 1:3 pull on PG
-     - 1.96 mA
+     - NMOS pair from E against VREF, 1:3 push, 1:1 turn-around and 1:3 pull on PG, PG's hold switch to VDDP
+     - 1.95 mA
      - 1.5 mA
    * - DRVN
-     - the same on NG at half the current
+     - the same on NG at half the current, NG's hold switch to VSS
      - 1.02 mA
      - 0.8 mA
    * - COMP
@@ -83,19 +83,19 @@ Each block is a subcircuit of its own (``linamp_bias`` and so on), so the netlis
      - none
    * - POWER
      - MP 8 mm and MPC over it, MN 4 mm and MNC, sense at 1:100, guard rings
-     - 1.97 mA from VDDP
+     - 1.96 mA from VDDP
      - crossover only
    * - SENSE
      - one regulator per side holding SX at X, and the receiving diodes
      - 37 uA
      - 0.15 mA
    * - XOVER
-     - clipped copies of both sensed currents, minimum selection, difference from the DAC reference into both drivers, and an integrating stage on that difference
-     - 225 uA
+     - clipped copies of both sensed currents, minimum selection, difference from the DAC reference into both drivers, an integrating stage on that difference, and the stack pull-off past the clip
+     - 238 uA
      - 0.10 mA
    * - DAC
-     - 5-bit current DAC, 10 uA + code x 0.667 uA, sunk from XOVER
-     - in XOVER
+     - 5-bit current DAC, 10 uA + code x 0.667 uA, sunk from XOVER, and the reference's soft start
+     - 0.6 uA; the reference is drawn through XOVER
      - 0.05 mA
    * - FLAG
      - current comparison of the two sensed currents, three inverters to DUTY
@@ -106,24 +106,32 @@ Each block is a subcircuit of its own (``linamp_bias`` and so on), so the netlis
      - 49 uA, 24 uA of it in IMON
      - in IMON
 
-The total VDD current is 3.53 mA in the same run, against 4 mA for row 5. The device sizes of every block are in the table at the end of this document.
+The total VDD current is 3.54 mA in the same run, against 4 mA for row 5. The device sizes of every block are in the table at the end of this document.
 
 Circuits
 --------
 
 **BIAS.** The IREF current enters a diode of 15 DAC units (each 2 um by 4 um) over an HV NMOS switch held on by VDD, so the DAC's units are copies of IREF with no mirror between them. A second 15-unit copy feeds the PMOS master PBIAS with 10 uA, and a 2.5 uA PMOS copy feeds the NMOS master NBIAS. Every bias source is a whole number of fingers of 5 um by 2 um at 2.5 uA each (5 uA for the drivers' 10 um fingers). NCAS and PCAS are long diodes for the error amplifier's cascodes. NCASD and PCASD set the drivers' wide-swing cascode mirrors so that the main devices keep about 0.3 V across them. VREF is the middle of an rppd divider of two sections of four 0.5 um by 20 um units, drawing 40 uA, and VSW, the gate of the EA's steering switch, is the middle of a second divider of the same cell. The switch's gate capacitance carries the input common mode from the EA's tail, and on a shared line that reached the drivers, which compare E with VREF, as a differential input. The output cascode gates are tied off by an NMOS to VSS (PCG) and a PMOS to VDD (NCG), so both cascodes are hard on.
 
+BIAS also holds the bias detector, which sends HOLD (and its complement HOLDB) to the gates' hold switches, the error amplifier, XOVER and the DAC. Node H is pulled up by an always-on PMOS of 0.5 um by 40 um (its gate on VSS, about 1 uA: 0.8 uA at ss, 125 C and 1.5 uA at ff, -40 C) and pulled down by one 2.5 uA unit of NBIAS, so H falls once the unit carries more than the pull-up, at an IREF of four times the pull-up current. The detector needs no bias line, because every bias line is missing when it must act. NBIAS is the slowest line to come up (its 2.5 uA master charges the drivers' tails), and the drivers' cascode gate PCASD follows it, so H is followed by a release delay: an inverter raises DL at once when H rises, and a pull-down of 0.3 um by 200 um (about 0.45 uA) discharges DL's 0.9 pF MOS capacitor after H falls, so HOLD lets go about 4 us later. Two inverters make HOLDB and HOLD from DL. Every weak node of the detector sits near VSS in operation, where gmin stepping also pulls it, so the DC solvers do not pass through the held state; an earlier form whose delay node rose slowly to VDD stopped gmin and source stepping of the quiescent bench at eight of its nine CI conditions.
+
 **EA.** The PMOS pair has 160 um by 1 um per device and the NMOS pair 40 um by 1 um. A 25 uA PMOS tail feeds the PMOS pair, and a PMOS switch of 80 um by 1 um on the same tail node, gated by VSW, takes that current once the input common mode rises toward VREF and mirrors it 1:1 into the NMOS pair's tail. Both pairs work near weak inversion, so their sum of gm stays nearly constant as the current moves between them. The drains fold into 30 uA sources with cascodes to E, and a low-voltage cascode mirror at the bottom. INP is on the B device of both pairs, so E falls when INP rises. The path from E through the drivers and the output devices is then inverting, which Cm1 needs to act as a Miller capacitor.
 
 **DRVP and DRVN.** Each driver is an NMOS pair (80 um by 1 um a device) from E against VREF with a tail of 0.6 mA (DRVP) or 0.3 mA (DRVN). The pair's drains enter the PMOS push mirror (1:3) and the PMOS turn-around (1:1), whose output enters the NMOS pull mirror (1:3). The driver is non-inverting from E to its gate. The push and pull mirrors are cascoded, because every current error at PG or NG enters the crossover current through the minor loop. The minor loop keeps the off-side device at its crossover current, so PG stays below about 2.64 V and NG above about 0.66 V at tt, and the cascodes' headroom costs no swing.
+
+Each gate has a hold switch beside its driver: a PMOS of 40 um by 0.5 um from PG to VDDP, gated by HOLDB, and an NMOS of 20 um by 0.6 um from NG to VSS, gated by HOLD. They are sized to hold the gates against the mirrors' full current at part bias, and off, with the whole supply across them, they leak at most 0.64 nA at ss, 125 C (the hold bench), under a millionth of the least crossover current. While HOLD is asserted an NMOS of 1 um by 0.6 um in the error amplifier also ties E to VREF, so that both drivers stand balanced when the gates are let go.
 
 **SENSE.** On the PMOS side an NMOS pair compares X with SX and drives a PMOS pass device (80 um by 0.5 um, well on SD) between SD and the receiving NMOS diode (80 um by 1 um), whose gate line GSP carries the copies. On the NMOS side X runs from about 0.5 to 2.25 V, and the NMOS pass device between SD and the receiving PMOS diode (160 um by 1 um, gate line GSN) needs its gate at SD plus a body-affected VGS, about 3.1 V at the top of that range. A PMOS-input stage cannot reach that, so X and SX are first shifted up by matched PMOS source followers (well on source) into an NMOS pair with a PMOS load. At tt, 27 C and 1.65 V both regulators hold SX within 15 mV of X.
 
 **XOVER.** A copy of each sensed current passes through a clip device in series with a diode. The clip device's gate comes from a replica stack at 40 uA, so each copy follows its sensed current up to about 40 uA and no further. With a and b the clipped PMOS and NMOS currents, a copy of a into node M meets a copy of b out of it, and the excess of a over b flows in diode D1. Node Q takes a, gives back that excess and the DAC reference, and takes a 20 uA bias, so its diode carries 20 uA + min(a, b) - Iref. Copies of that diode at 1:2 draw from DRVP's push input and DRVN's pull input, and two copies driven by the integrating stage below draw from the other two inputs. When min(a, b) exceeds the reference, PG rises and NG falls, and both output currents drop. The gain from the sensed main current into each gate is 0.5 x 3 / 100 = 0.015.
 
-The integrating stage compares Q with the diode QR, which carries the 20 uA bias alone, and drives the gates of the copies on DRVP's pull input and DRVN's push input. It is a PMOS pair of 4 um by 20 um a device on a 2.5 uA tail with an NMOS mirror load of 2 um by 40 um, and its output I carries a 1.0 pF MIM capacitor, one 25.8 um unit in a ring of eight dummy units (6,000 um2 of MIM in all). Those two copies are 5 um by 4 um, so that I sits near 1.0 V at tt, close to the load diode's 1.3 V, where the stage's output devices stay in saturation. Above about 230 kHz the stage adds little to the proportional path, so the minor loop's margin at its 7 to 14 MHz unity gain is that of the path through Q. At DC it takes up any standing current error at the gates, so the crossover current is set by min(a, b) = Iref and not by the drivers' mirrors. In simulation its DC gain is set by the 100 Mohm shunt, which ngspice puts on I and on the inner nodes of the two gates and two MIM units on it: Q to I is 66 at tt, 27 C, 1.65 V, zero current.
+The integrating stage compares Q with the diode QR, which carries the 20 uA bias alone, and drives the gates of the copies on DRVP's pull input and DRVN's push input. It is a PMOS pair of 4 um by 20 um a device on a 2.5 uA tail with an NMOS mirror load of 2 um by 40 um, and its output I carries a 1.0 pF MIM capacitor, one 25.8 um unit in a ring of eight dummy units (6,000 um2 of MIM in all). Those two copies are 5 um by 4 um, so that I sits near 1.0 V at tt, close to the load diode's 1.3 V, where the stage's output devices stay in saturation. Above about 230 kHz the stage adds little to the proportional path, so the minor loop's margin at its 7 to 14 MHz unity gain is that of the path through Q. At DC it takes up any standing current error at the gates, so the crossover current is set by min(a, b) = Iref and not by the drivers' mirrors. In simulation its DC gain is set by the 100 Mohm shunt, which ngspice puts on I and on the inner nodes of the two gates and two MIM units on it: Q to I is 66 at tt, 27 C, 1.65 V, zero current. While HOLD is asserted an NMOS of 1 um by 0.6 um holds I at VSS, the stage's less-current end.
+
+Past the clip the path through Q is fixed, so a stack path makes the pull-off grow with the through-current (design review finding 21). Quarter copies of both sensed currents (2 of the receiving NMOS diode's 8 fingers, 4 of the receiving PMOS diode's 16) each meet a 10 uA threshold from PBIAS or NBIAS, so that a diode on each side carries that side's excess over 10 uA, the clip's share (4 mA in the stage). The two excesses drive two NMOS devices in series under a PMOS diode, so the branch carries the smaller, and a copy of it at 1:2 draws from DRVP's push input and DRVN's pull input, which turns both gates off. The lower device copies the NMOS side's excess twice over, so that with equal excesses it leaves the upper one the headroom to carry its own. Each excess is exactly zero while its side is under the clip, so at full load in either direction the off side keeps the branch shut whatever the on side carries. The hand gain is 3 x 2 / 400 = 15 uA at each gate per mA of through-current.
 
 **DAC.** 15 base units and 2^k units for bit k, each group over its own HV NMOS switch (2 um by 0.45 um a unit) gated by TRIM[k] at 1.2 V, sink 10 uA + code x 0.667 uA from Q. The crossover target is 100 times that, 2.07 mA at code 16.
+
+The DAC also starts the reference softly. While HOLDB is low a PMOS pulls SS to VDD, and an NMOS of 1 um by 4 um on SS draws about 60 uA from a PMOS diode whose 1:1 copy feeds Q, more than the top reference of 30.7 uA. After the release a pull-down of 0.3 um by 200 um discharges SS's 0.9 pF MOS capacitor, so the copy falls to nothing over about 4 us and the reference seen at Q rises from below zero to the code's value. At rest SS sits at VSS and the copy only leaks into Q, and no device stands in the units' gate line.
 
 **FLAG.** Node F is pulled up by a PMOS copy of the NMOS sense current and down by an NMOS copy of the PMOS sense current, so F is low while the PMOS carries more. Three inverters (NMOS 2 um by 0.6 um, PMOS 4 um by 0.5 um) turn F into DUTY.
 
@@ -150,15 +158,15 @@ The reasons below come from sizing runs of the loop bench on earlier netlists at
      - With 1:1 injection (0.03 into each gate) the phase margin at tt, 0.5 V, -100 mA was 26 deg, and at 1:2 it was 56 deg. A lower gain needs small current errors at the gates, which the cascodes give.
    * - Folded-cascode bottom mirror 10 um by 2 um, cascodes at 0.5 um
      - The 20 um by 4 um bottom devices put a pole near 50 MHz in half of the signal path, 4.5 deg at the unity-gain frequency.
-   * - XOVER at 225 uA instead of 0.10 mA
-     - The clip replicas (40 uA each) and the 20 uA bias with its replica.
+   * - XOVER at 238 uA instead of 0.10 mA
+     - The clip replicas (40 uA each), the 20 uA bias with its replica, and the stack path's quarter copies, which at crossover carry about 5 uA each into their 10 uA thresholds.
    * - An integrating stage in XOVER, its copies at 5 um by 4 um
      - The crossover error budget (below). With the copies at the size of those on Q (5 um by 1 um) the stage's output sat at 0.73 V at ff, -40 C, 2.8 V, where its load device, at 1.26 V of gate drive, was at the edge of saturation; at 4 um length the copies put it near 1.0 V. The load is 40 um long because its threshold error reaches the input as its gm over the pair's, which falls with its length.
 
 Simulation
 ----------
 
-The benches in ``benches/linamp/`` are plain ngspice decks run by ``signoff run signoff/linamp.toml`` (CI form: tt 27 C, ss 125 C and ff -40 C, and 10 samples at tt) and ``signoff/linamp_full.toml`` (every corner at -40, 27 and 125 C, 30 samples). Both include ``signoff/linamp.common.toml``, which lists the cell and the benches and sets Gear integration for every simulation. Each deck sets ``rshunt=1e8`` itself, so that a start-up bench can run without it: with the shunt the operating point converges from gmin or source stepping at most conditions, where without it some did not. The 100 Mohm shunt on every node draws 10 nA per volt, against the design's smallest currents: 0.04 % of the DAC's 20.7 uA at mid code on its 0.75 V output node, 0.5 % of the 2.5 uA tail of XOVER's integrating stage at the 1.3 V of its load diode, and the DC gain of that stage, which the shunt on I sets ("Circuits"). ``method=gear`` is for the rest. With the integrating stage in XOVER, gmin and source stepping fail at some -40 C conditions, and ngspice's transient fallback under the trapezoidal rule either stopped on a time step too small at IREF or returned a state still moving (OUT at 2.35 V for 2.8 V). Under Gear integration the fallback at ff, -40 C, 2.8 V, zero current returns the operating point that gmin stepping finds when given ``.nodeset`` values for I and its load diode, 3.5739 mA of VDD current in both (2026-12-21). Every bench carries such a ``.nodeset`` as a start, and the transient benches run under the same method. The fallback is not always right: at tt, -40 C, code 0, one sample's 20 us from zero ended with OUT at 2.24 V and I wound down to 0.36 V, a crossover current of -0.90 mA, so the reach bench reaches such a code again by DC sweeps. In the full form the fallback still serves the loop, drive, quiescent, offset and flagdc benches at some -40 C conditions, mostly at 2.8 V, and signoff notes it. Those figures were held only against the same bench at the neighbouring output voltages (at tt, -40 C the VDD current is 3.510 mA at 2.8 V and 3.518 mA at 1.65 V, the offset 0.69 and 0.60 mV), not against a converged operating point.
+The benches in ``benches/linamp/`` are plain ngspice decks run by ``signoff run signoff/linamp.toml`` (CI form: tt 27 C, ss 125 C and ff -40 C, and 10 samples at tt) and ``signoff/linamp_full.toml`` (every corner at -40, 27 and 125 C, 30 samples). Both include ``signoff/linamp.common.toml``, which lists the cell and the benches and sets Gear integration for every simulation. The start-up, IREF-absent and hold decks run without a shunt ("Start-up"), and every other deck sets ``rshunt=1e8`` itself: with the shunt the operating point converges from gmin or source stepping at most conditions, where without it some did not. The 100 Mohm shunt on every node draws 10 nA per volt, against the design's smallest currents: 0.04 % of the DAC's 20.7 uA at mid code on its 0.75 V output node, 0.5 % of the 2.5 uA tail of XOVER's integrating stage at the 1.3 V of its load diode, and the DC gain of that stage, which the shunt on I sets ("Circuits"). ``method=gear`` is for the rest. With the integrating stage in XOVER, gmin and source stepping fail at some -40 C conditions, and ngspice's transient fallback under the trapezoidal rule either stopped on a time step too small at IREF or returned a state still moving (OUT at 2.35 V for 2.8 V). Under Gear integration the fallback at ff, -40 C, 2.8 V, zero current returns the operating point that gmin stepping finds when given ``.nodeset`` values for I and its load diode, 3.5739 mA of VDD current in both (2026-12-21). Every bench carries such a ``.nodeset`` as a start, and the transient benches run under the same method. The fallback is not always right: at tt, -40 C, code 0, one sample's 20 us from zero ended with OUT at 2.24 V and I wound down to 0.36 V, a crossover current of -0.90 mA, so the reach bench reaches such a code again by DC sweeps. In the full form the fallback still serves the loop, drive, quiescent, offset and flagdc benches at some -40 C conditions, mostly at 2.8 V, and signoff notes it. With the hold-off in place the CI form of 2026-12-22 took six operating points from it: drive, quiescent and offset at ff, -40 C, 2.8 V, flagdc there and at 1.65 V, and flagdc in one sample at tt, where on the clean-clone run of db15817, before the hold-off, only flagdc at ff, 2.8 V and one sample each of flagdc and reach did. Adding ``.nodeset`` values for the stack path's and the soft start's nodes made the quiescent bench fall back at ff, 1.65 V as well, so they were not kept. The trim-reach bench lost 3 of the full form's 270 runs at -40 C: at tt, samples 7, 12 and 18 found no operating point at code 0 or code 31 by any method, and in a copy of sample 12 a 20 us transient from zero (what the fallback runs) ended in a limit cycle of OUT between 1.33 and 2.25 V at about 5 MHz until its time step collapsed at 49 us. The DC benches' switching-stage source follows OUT, which cancels the 20 ohm load in a transient and leaves the loop driving 50 pF alone; with the source constant, as in the transient benches, the same hard start settled in 29 of 30 samples at tt, -40 C, code 0, and the thirtieth stopped on a time step too small at 0.2 us. The same row run again with the hold's ``.nodeset`` values left out (``signoff sim signoff/linamp_full.toml reach --schematic --corner tt,ss,ff --samples 30 --at temp=-40,27,125``) lost 3 other runs, samples 12 and 28 at tt and 25 at ss, both at -40 C, so the values are not the cause. The 267 runs that converged lie at least 10.2 code steps inside the trim's range. Those figures were held only against the same bench at the neighbouring output voltages (at tt, -40 C the VDD current is 3.510 mA at 2.8 V and 3.518 mA at 1.65 V, the offset 0.69 and 0.60 mV), not against a converged operating point.
 
 The switching-stage source takes two forms. In the DC benches it is a behavioural current of V(OUT)/20 ohm less the voltage of a source that holds iout, so the OUT pin current is exactly iout and source stepping ramps it with the supplies. It stops following OUT outside 0.1 V to VDD - 0.1 V, because a source that follows OUT everywhere leaves OUT with no DC conductance at the first Newton step, which threw OUT to megavolts at -40 C. In the AC and transient benches it is a constant current (vout/20 less iout, or the load's mean of 82.5 mA in the flag and slew benches), so the 20 ohm load is seen alone and no large capacitor stands in the circuit. The OUT pin current then differs from iout by the offset over 20 ohm, some 0.05 mA. Every bench sets ``optran 1 1 1 10n 20u 0``, a transient operating point in 10 ns steps over 20 us when gmin and source stepping fail, because the default 100 ns steps failed at -40 C, 2.8 V and -100 mA. signoff notes that some loop and flagdc runs of the full form converged only that way.
 
@@ -233,16 +241,31 @@ The switching-stage source takes two forms. In the DC benches it is a behavioura
      - 1.8
    * - authority
      - ``pg_off_16_ua`` and eleven more; ``pg_off_10ma_ua``, ``pg_off_least_ua``, ``pg_error_ua`` and fifteen more
-     - ``authority.py`` runs BIAS, DAC, XOVER and both drivers alone, sweeps the pull-off against the through-current, and reads a pair of drivers alone for their own gate error (see "Crossover error budget"); no row judges it, so only ``signoff sim`` runs it
+     - ``authority.py`` runs BIAS, DAC, XOVER and both drivers alone, sweeps the pull-off against the through-current, reads the stack path's gain, and reads a pair of drivers alone for their own gate error (see "Crossover error budget"); no row judges it, so only ``signoff sim`` runs it
      - 0
      - 0
+   * - startup
+     - ``end_err_pct``, ``peak_ma``, ``op_ma``, ``end_ma``, ``release_us``
+     - ``startup.py``: the operating point of ``startup_op.sp`` without a shunt, then the transient of ``startup.sp`` from every node at 0 V, at six starts and codes 0, 16 and 31 (see "Start-up")
+     - 54
+     - 25.0
+   * - absent
+     - ``through_ma``, ``hold_end_v``
+     - supplies ramped with IREF absent for 40 us, the gates and the detector's nodes started at each rail, the largest through-current
+     - 12
+     - 2.4
+   * - hold
+     - ``iref_detect_ua``, ``iref_release_ua``, ``delay_us``, ``hold_leak_p_na``, ``hold_leak_n_na``
+     - IREF ramped from 0 to 10 uA after the supplies, the IREF at which H and HOLD fall, and the gate hold switches alone, off
+     - 3
+     - 0.9
 
-The core-minutes are single-thread ngspice times of one run at each of the CI corners, taken from the decks of the CI-form run of 2026-12-21 on the schematic, times the runs of that form. The reach bench's cost is a single run's time at tt, 11 s, times the ten samples. The sweep is there because at tt, -40 C a cold operating point at code 0 fell to ngspice's transient fallback in one sample and returned a state still settling (a crossover current of -0.90 mA), where the sweep reaches 0.88 mA; that run takes 6 min. Sweeping every code from 16 instead failed outright in three of the full form's 270 runs. The CI form also runs four faults, each a deliberate-test-bug patch applied to a copy. ``integrator_disconnected`` puts the copies on DRVP's pull and DRVN's push inputs back on QR at the size of the copies on Q, as before the integrating stage, and must fail ``trim_reach``. ``minor_injection_8x`` raises the minor loop's injection eight times, which sets it ringing at every output point, and must fail the settle row (it repeats the settle bench's 27 runs). Before the integrating stage the fault raised the injection sixteen times; with the stage in place that netlist had no operating point at ff, -40 C, 1.65 V, -100 mA, which voids the row instead of failing it, while at eight times every one of the 27 runs gives a ratio of 0.63 or more (11.1 at tt, 2.8 V, -100 mA). ``flag_inputs_swapped_threshold`` and ``flag_inputs_swapped_duty`` swap the FLAG comparator's inputs and must fail the flag threshold and the flag duty row. The settle bench's 5 % threshold keeps a ring that is damped within a few cycles from reading as ringing: at tt, 27 C, 0.5 V and zero current, on the netlist with 2 um receiving diodes, the step left a 1.8 % and a 1.0 % peak about a 7.7 % dip, which a 1 % threshold read as a ratio of 0.55.
+The core-minutes are single-thread ngspice times of one run at each of the CI corners, taken from the decks of the CI-form run of 2026-12-21 on the schematic, times the runs of that form. Those of the startup, absent and hold benches are the summed run times of the CI-form run of 2026-12-22, with eight runs at a time on eight cores. The reach bench's cost is a single run's time at tt, 11 s, times the ten samples. The sweep is there because at tt, -40 C a cold operating point at code 0 fell to ngspice's transient fallback in one sample and returned a state still settling (a crossover current of -0.90 mA), where the sweep reaches 0.88 mA; that run takes 6 min. Sweeping every code from 16 instead failed outright in three of the full form's 270 runs. The CI form also runs five faults, each a deliberate-test-bug patch applied to a copy. ``gate_hold_removed`` takes both gates' hold switches off and must fail ``absent_through`` ("Start-up"). ``integrator_disconnected`` puts the copies on DRVP's pull and DRVN's push inputs back on QR at the size of the copies on Q, as before the integrating stage, and must fail ``trim_reach``. ``minor_injection_8x`` raises the minor loop's injection eight times, which sets it ringing at every output point, and must fail the settle row (it repeats the settle bench's 27 runs). Before the integrating stage the fault raised the injection sixteen times; with the stage in place that netlist had no operating point at ff, -40 C, 1.65 V, -100 mA, which voids the row instead of failing it, while at eight times every one of the 27 runs gives a ratio of 0.63 or more (11.1 at tt, 2.8 V, -100 mA). ``flag_inputs_swapped_threshold`` and ``flag_inputs_swapped_duty`` swap the FLAG comparator's inputs and must fail the flag threshold and the flag duty row. The settle bench's 5 % threshold keeps a ring that is damped within a few cycles from reading as ringing: at tt, 27 C, 0.5 V and zero current, on the netlist with 2 um receiving diodes, the step left a 1.8 % and a 1.0 % peak about a 7.7 % dip, which a 1 % threshold read as a ratio of 0.55.
 
 Results
 -------
 
-The full form was run on the schematic with ``signoff run signoff/linamp_full.toml`` on 2026-12-21 (21 min on 8 cores). Its trim-reach row ran on an earlier form of the reach deck, which set each code cold and gave one unsettled sample at tt, -40 C, so that row was run again on the present deck with ``signoff sim signoff/linamp_full.toml reach --schematic --corner tt,ss,ff --samples 30 --at temp=-40,27,125``, and its figures are those of the second run. Each cell gives the worst figure over the row's conditions at that process corner and its three temperatures. Rows with samples are taken at tt, 27 C, over 30 samples, except the trim's reach, which is taken over 30 samples at each corner and temperature. The CI form gave the same worst figures wherever its conditions hold them.
+The full form was run on the schematic with ``signoff run signoff/linamp_full.toml`` on 2026-12-22 (38 min on 8 cores), on the netlist with the hold-off. Its trim-reach row lost 3 of its 270 runs, samples 7, 12 and 18 at tt, -40 C, whose operating point at code 0 or code 31 neither gmin nor source stepping found, and whose transient fallback stopped on a time step too small, so the row stands unmet in ``signoff/pending`` ("Simulation"). Each cell gives the worst figure over the row's conditions at that process corner and its three temperatures. Rows with samples are taken at tt, 27 C, over 30 samples, except the trim's reach, which is taken over 30 samples at each corner and temperature. The CI form of the same day gave the same worst figures wherever its conditions hold them.
 
 .. list-table::
    :header-rows: 1
@@ -256,18 +279,18 @@ The full form was run on the schematic with ``signoff run signoff/linamp_full.to
    * - 1, follower -3 dB
      - >= 10 MHz
      - 12.4 MHz (125 C, 0.5 V, +100 mA)
-     - 10.7 MHz (125 C, 0.5 V, +100 mA)
+     - 10.8 MHz (125 C, 0.5 V, +100 mA)
      - 14.7 MHz (125 C, 0.5 V, +100 mA)
    * - 1, 30 samples
      - >= 10 MHz
-     - 36.3 MHz
+     - 35.9 MHz
      -
      -
    * - 2, phase margin
      - >= 45 deg
-     - 60.5 deg (-40 C, 1.65 V, 0 mA)
-     - 60.1 deg (125 C, 2.8 V, +100 mA)
-     - 56.3 deg (-40 C, 1.65 V, 0 mA)
+     - 60.3 deg (-40 C, 1.65 V, 0 mA)
+     - 59.8 deg (125 C, 2.8 V, +100 mA)
+     - 55.9 deg (-40 C, 1.65 V, 0 mA)
    * - 2, 30 samples
      - >= 45 deg
      - 62.5 deg
@@ -280,23 +303,23 @@ The full form was run on the schematic with ``signoff run signoff/linamp_full.to
      - 150 mA
    * - 5, quiescent
      - <= 4 mA
-     - 3.55 mA
-     - 3.50 mA
-     - 3.60 mA
+     - 3.56 mA
+     - 3.51 mA
+     - 3.61 mA
    * - 5, 30 samples
      - <= 4 mA
-     - 3.68 mA
+     - 3.79 mA
      -
      -
    * - 6, offset 3 sigma
      - <= 15 mV
-     - 5.99 mV
+     - 7.41 mV
      -
      -
    * - 6, nominal offset
      - <= 15 mV
      - 1.12 mV
-     - 1.11 mV
+     - 1.10 mV
      - 1.14 mV
    * - flag threshold
      - <= 1 mA
@@ -305,51 +328,73 @@ The full form was run on the schematic with ``signoff run signoff/linamp_full.to
      - 0.2 mA
    * - flag threshold, 30 samples
      - <= 1 mA
-     - 0.3 mA
+     - 0.4 mA
      -
      -
    * - flag duty
      - <= 2 %
-     - 0.83 %
-     - 0.73 %
-     - 0.90 %
+     - 0.82 %
+     - 0.72 %
+     - 0.84 %
    * - minor-loop phase margin (own row)
      - >= 45 deg
-     - 52.1 deg (-40 C, 1.65 V, +100 mA)
-     - 53.4 deg (-40 C, 1.65 V, +100 mA)
-     - 50.7 deg (-40 C, 1.65 V, +100 mA)
+     - 51.0 deg (-40 C, 1.65 V, +100 mA)
+     - 52.3 deg (-40 C, 1.65 V, +100 mA)
+     - 49.6 deg (-40 C, 1.65 V, +100 mA)
    * - minor-loop gain (own row)
      - >= 30
-     - 410 (125 C, 2.8 V, 0 mA)
-     - 754 (125 C, 2.8 V, 0 mA)
+     - 411 (125 C, 2.8 V, 0 mA)
+     - 757 (125 C, 2.8 V, 0 mA)
      - 204 (125 C, 2.8 V, 0 mA)
    * - settle ratio (own row)
      - < 0.5
-     - 0
+     - 0.29 (-40 C, 1.65 V, 0 mA)
      - 0
      - 0.42 (-40 C, 2.8 V, 0 mA)
    * - trim reach, 30 samples (own row)
      - >= 2 steps
+     - 10.3 (-40 C), 3 of 90 runs void
      - 10.2 (-40 C)
-     - 10.0 (-40 C)
-     - 10.3 (-40 C)
+     - 10.4 (-40 C)
+   * - start-up end (own row)
+     - within 10 %
+     - +0.37 % at most
+     - +0.37 % at most
+     - +0.37 % at most
+   * - start-up peak (own row)
+     - <= 10 mA
+     - 4.00 mA (-40 C, code 31)
+     - 4.24 mA (-40 C, code 31)
+     - 3.62 mA (-40 C, code 31)
+   * - IREF absent (own row)
+     - <= 1 mA
+     - 0.23 mA (125 C)
+     - 0.10 mA (-40 C)
+     - 0.42 mA (125 C)
+   * - hold switch leakage (own rows)
+     - <= 2000 nA
+     - 1.39 nA (125 C)
+     - 0.64 nA (125 C)
+     - 3.51 nA (125 C)
    * - untrimmed spread (stretch)
      - <= 10 %
-     - 5.2 %
+     - 6.2 %
      -
      -
    * - slew (stretch)
      - >= 50 V/us
-     - **7.90 V/us** (125 C)
-     - **7.24 V/us** (125 C)
-     - **8.71 V/us** (125 C)
+     - **7.92 V/us** (125 C)
+     - **7.26 V/us** (125 C)
+     - **8.74 V/us** (125 C)
    * - PSRR at 1 MHz (stretch)
      - >= 40 dB
      - **26.5 dB** (125 C, VDD)
      - **25.5 dB** (125 C, VDD)
-     - **27.6 dB** (125 C, VDD)
+     - **27.7 dB** (125 C, VDD)
 
-Row 4 waits for the trim bench, which comes with the calibration. Without mismatch the untrimmed crossover current at code 16 is 1.94, 1.95 and 1.97 mA at 0.5, 1.65 and 2.8 V (``signoff sim signoff/linamp.toml untrimmed --schematic --corner tt --samples 0 --at vout=0.5,1.65,2.8``, 2026-12-21), against 2.07 mA by design, and every sample at every corner and temperature of the full form lies at least 10.0 code steps inside the trim's range (see "Crossover error budget"). Every other row of the specification and every row of the design's own holds on the schematic at every corner, temperature and sample. The flag bench's sine needs 14.4 V/us, more than the amplifier slews, so OUT follows INP late near the rails and the OUT pin current is positive for 26 % and 78 % of the period instead of the planned 32 % and 68 %. The flag is held against that current, so its figure stands.
+The full form of 2026-12-21, on the netlist before the hold-off, gave the same figures to within 1.1 deg of minor-loop margin (52.1, 53.4 and 50.7 deg there; the stack path's quarter copies add gate capacitance on GSP and GSN), 0.4 deg of row 2 and 0.6 MHz of row 1 under mismatch, except the settle ratio at tt, which was 0 and now reads 0.29 at -40 C, 1.65 V, zero current, where the first overshoot is 17.4 % of the step and the second, 5.0 %, now just passes the bench's 5 % threshold. Its mismatch rows read 5.99 mV for row 6, 3.68 mA for row 5 and 5.2 % of untrimmed spread, against 7.41 mV, 3.79 mA and 6.2 % on the present netlist over the same seeds.
+
+Row 4 waits for the trim bench, which comes with the calibration. Without mismatch the untrimmed crossover current at code 16 is 1.94, 1.95 and 1.97 mA at 0.5, 1.65 and 2.8 V (``signoff sim signoff/linamp.toml untrimmed --schematic --corner tt --samples 0 --at vout=0.5,1.65,2.8``, 2026-12-21, on the netlist before the hold-off, which does not move the operating point: without the shunt both netlists give 2.047 mA at 1.65 V), against 2.07 mA by design, and every sample at every corner and temperature of the full form whose operating points converged lies at least 10.2 code steps inside the trim's range (see "Crossover error budget"). Every other row of the specification and every row of the design's own holds on the schematic at every corner, temperature and sample. The flag bench's sine needs 14.4 V/us, more than the amplifier slews, so OUT follows INP late near the rails and the OUT pin current is positive for 26 % and 78 % of the period instead of the planned 32 % and 68 %. The flag is held against that current, so its figure stands.
 
 The slew rate is the error amplifier's tail current into Cm1: 25 uA over 3.0 pF is 8.3 V/us, which the bench's 7.2 to 9.0 V/us follow, and in the slew run E sits near VREF while OUT ramps. Reaching 50 V/us with a single class-A tail needs about 150 uA in it or a sixth of Cm1, each of which moves the unity-gain frequency six times. The VDD rejection is the weaker of the two at every corner (VDDP gives 64 to 76 dB).
 
@@ -493,13 +538,13 @@ The levers were taken in the order of the architecture, and the first was enough
 
 The first row's figures come from a run of an earlier form of the reach deck, which set each code cold, on that netlist with the sign-off's seeds (2026-12-21). In two of its samples code 31 drove the crossover current to 67 and 177 mA, where the sensed currents passed XOVER's clip and the minor loop let go. The untrimmed spread stretch row is met, and the trim's reach is the project row ``trim_reach``: at least two code steps on each side of 2 mA in every sample, 10 samples in the CI form and 30 at every corner and temperature in the full form.
 
-The budget of the design as it stands, written by the script:
+The budget written by the script on the netlist before the hold-off (2026-12-21); it was not run again after the hold-off, whose devices carry no current of the crossover path in operation, and the present netlist's full draw over the same seeds is 6.2 % (the full form of 2026-12-22):
 
 .. include:: linamp_budget.rst
 
 XOVER's own diodes and copies now lead (the group holds Q's and QR's diodes, whose difference the integrating stage holds at zero), with the sense devices next. The drivers' input offsets no longer set the spread.
 
-``benches/linamp/authority.py`` places BIAS, DAC, XOVER and both drivers without the rest, with E tied to VREF and the gates held at VDD - 0.65 V and 0.65 V, and prints the current that XOVER sets into each gate with both sensed currents at 100 uA (pull-off) and at zero (push-on), at codes 0, 16 and 31. With no loop around it the integrating stage sits at a rail, so these are the largest currents. At tt, 27 C (``signoff sim signoff/linamp.toml authority --schematic --corner tt``, 2026-12-21):
+``benches/linamp/authority.py`` places BIAS, DAC, XOVER and both drivers without the rest, with E tied to VREF and the gates held at VDD - 0.65 V and 0.65 V, and prints the current that XOVER sets into each gate with both sensed currents at the clip's 40 uA (pull-off, where the stack path has not begun) and at zero (push-on), at codes 0, 16 and 31. With no loop around it the integrating stage sits at a rail, so these are the largest currents of the path through Q. At tt, 27 C (``signoff sim signoff/linamp.toml authority --schematic --corner tt``, 2026-12-22):
 
 .. list-table::
    :header-rows: 1
@@ -511,24 +556,24 @@ XOVER's own diodes and copies now lead (the group holds Q's and QR's diodes, who
      - PG push-on (uA)
      - NG push-on (uA)
    * - 0
-     - 83.8
-     - 88.6
-     - 236
-     - 229
+     - 81.8
+     - 86.6
+     - 235
+     - 228
    * - 16
-     - 67.1
-     - 71.9
-     - 303
-     - 295
+     - 65.1
+     - 69.9
+     - 301
+     - 293
    * - 31
-     - 51.4
-     - 56.1
+     - 49.4
+     - 54.1
      - 358
-     - 350
+     - 349
 
-By hand the pull-off is (bias + clip - reference) x 0.5 x 3, the reference side's copy being off: 75, 59 and 44 uA. ``tests/test_linamp_authority.py`` holds the bench within 30 % of that at each code. It reads 12 to 27 % high because the clipped copies carry 42 and 44 uA, not 40, and the copies on Q, their drains near 2 V against the diode's 0.9 V, carry 0.57 of its current, not 0.5. The clip sits 11 to 13 uA above the top reference of 30.7 uA. With only XOVER's and the DAC's groups drawing, over the sign-off's 30 seeds at tt, 27 C, the pull-off at code 31 spreads by 1.3 uA (PG) and 1.6 uA (NG) in sigma, 0.8 and 0.9 uA of clip less reference, about a fourteenth of the margin (a copy of the authority deck on a netlist masked as in the budget, 2026-12-21, not kept). With every device drawing (``signoff sim signoff/linamp.toml authority --schematic --corner tt --samples 30``), the drivers' own gate errors at E = VREF spread the pull-off by 18 uA, and its least value over the 30 samples is 11.8 uA, at PG and code 31.
+By hand the pull-off is (bias + clip - reference) x 0.5 x 3, the reference side's copy being off: 75, 59 and 44 uA. ``tests/test_linamp_authority.py`` holds the bench within 30 % of that at each code. It reads 9 to 23 % high, mostly because the copies on Q, their drains near 2 V against the diode's 0.9 V, carry 0.57 of its current, not 0.5. The clip sits 11 to 13 uA above the top reference of 30.7 uA. On the netlist before the hold-off, with only XOVER's and the DAC's groups drawing, over the sign-off's 30 seeds at tt, 27 C, the pull-off at code 31 spread by 1.3 uA (PG) and 1.6 uA (NG) in sigma, 0.8 and 0.9 uA of clip less reference, about a fourteenth of the margin (a copy of the authority deck on a netlist masked as in the budget, 2026-12-21, not kept). With every device drawing (``signoff sim signoff/linamp_full.toml authority --schematic --corner tt,ss,ff --at temp=-40,27,125 --samples 30``, 2026-12-22), the drivers' own gate errors at E = VREF spread the pull-off at code 31 by 25 uA in sigma at tt, 27 C, and its least value over those 30 samples is 10.1 uA, at PG.
 
-The same deck then sweeps both sensed currents together from 0 to 6.05 mA at code 31, whose reference leaves the least clipped pull-off, and prints the pull-off at each gate against the through-current (the sensed current times the sense ratio of 100), and its least value from the 4 mA clip to 600 mA. A second pair of drivers on a BIAS of their own, their XOVER lines open, gives the drivers' own gate error at E = VREF, each gate's current in the on sense. At tt, 27 C (``signoff sim signoff/linamp.toml authority --schematic --corner tt``, 2026-12-21):
+The same deck then sweeps both sensed currents together from 0 to 6.05 mA at code 31, whose reference leaves the least clipped pull-off, and prints the pull-off at each gate against the through-current (the sensed current times the sense ratio of 100), and its least value from the 4 mA clip to 600 mA. Past the clip the stack path of "Circuits" adds the smaller side's excess. A last sweep holds the NMOS side at 3 mA, so that the stack branch carries the PMOS side's excess alone, and reads its gain between 10 and 30 mA, 15 uA per mA by hand. A second pair of drivers on a BIAS of their own, their XOVER lines open, gives the drivers' own gate error at E = VREF, each gate's current in the on sense. At tt, 27 C (the run of the first table):
 
 .. list-table::
    :header-rows: 1
@@ -538,24 +583,100 @@ The same deck then sweeps both sensed currents together from 0 to 6.05 mA at cod
      - PG pull-off (uA)
      - NG pull-off (uA)
    * - 2 (under the target: the open integrating stage sits at its high rail)
-     - -237
-     - -229
+     - -235
+     - -228
    * - 4 (the clip)
-     - 47.3
-     - 52.1
-   * - 5, 10, 30, 100 and 600
-     - 51.3 to 51.4
-     - 56.1
-   * - least from 4 to 600
-     - 47.3, at 4 mA
-     - 52.1, at 4 mA
+     - 49.4
+     - 54.1
+   * - 5
+     - 74.1
+     - 79.0
+   * - 10
+     - 145
+     - 150
+   * - 30
+     - 383
+     - 389
+   * - 100
+     - 1,122
+     - 1,124
+   * - 600
+     - 4,556
+     - 3,001
+   * - stack gain, NMOS side at 300 mA
+     - 15.3 uA per mA
+     - 15.3 uA per mA
 
-Past the clip the pull-off stays at the clipped path's value, however large the through-current: this is the second state of design review finding 21, and the path that grows with the through-current is open work (``tests/test_linamp_authority.py`` lists the growth as a miss). Over tt, ss and ff at -40, 27 and 125 C with 30 samples each (``signoff sim signoff/linamp_full.toml authority --schematic --corner tt,ss,ff --at temp=-40,27,125 --samples 30``, 2026-12-21), the drivers' own gate error in the on sense has a sigma of 15.9 uA at PG and 11.5 uA at NG at tt, 27 C and reaches 59.0 uA at PG and 34.0 uA at NG (both at ff, -40 C). The least pull-off past the clip, always at 4 mA, falls to 2.6 uA at PG and 29.0 uA at NG. The second pair of drivers draws its own mismatch, so in each run it stands for another sample of the drivers, not for the pair that XOVER drives. In 19 of the 270 runs PG's least pull-off is under that second pair's PG gate error, and in 1 run NG's: once both currents are past the clip and the integrating stage has reached its low rail, a pull-off that small loses to a gate error that large.
+Over the full form's nine corner runs without mismatch the pull-off reads 48 to 50 uA at the clip, 70 to 85 uA at 5 mA and 137 to 161 uA at 10 mA, and the stack gain 14.7 to 15.9 uA per mA. ``tests/test_linamp_authority.py`` holds the gain within 25 % of the hand value, holds the growth from 4 to 100 mA at more than five times, and applies ``tests/faults/stack_pull_off_removed.patch`` to a copy, in which the growth must stop.
+
+Over tt, ss and ff at -40, 27 and 125 C with 30 samples each (the 270 runs named above), the drivers' own gate error in the on sense has a sigma of 21.1 uA at PG and 11.1 uA at NG at tt, 27 C and reaches 55.2 uA at PG and 25.6 uA at NG (both at ff, -40 C). The least pull-off from the clip up, always at 4 mA, falls to 3.4 uA at PG and 29.1 uA at NG, and the stack gain lies between 14.2 and 16.9 uA per mA. The second pair of drivers draws its own mismatch, so in each run it stands for another sample of the drivers, not for the pair that XOVER drives. At the clip PG's pull-off is under that second pair's PG gate error in 9 of the 270 runs, as before the stack path. From 5 mA it is under it in none: the pull-off at 5 mA is at least 32 uA at PG and 58 uA at NG, and at 10 mA at least 104 and 125 uA, against gate errors of at most 55 and 26 uA. So the second state of design review finding 21 has no through-current above about 5 mA to settle at, and the restart rows of "Start-up" force it and see the stage come back.
+
+Start-up
+--------
+
+While IREF is absent every bias line floats, and without a hold the power gates sit wherever leakage and the coupling of the supply ramp put them: on the netlist before the hold-off, with the supplies ramped in 10 us and IREF 1 us later, both output devices carried 5.8 mA before IREF arrived and 334 mA once it did (tt, 27 C, code 16, no shunt, a probe deck not kept). The hold-off of "Circuits" keeps the gates off until the bias is up: the detector in BIAS asserts HOLD while one unit of NBIAS carries less than its pull-up, which takes PG to VDDP and NG to VSS, ties E to VREF, holds XOVER's integrating stage at its less-current end and the DAC's soft start at its full pull-off. HOLD lets go about 4 us after the detector sees NBIAS, and the reference at Q then rises from below zero to the code's value over about 4 us, so the integrating stage follows a slow target and does not wind up. Past the clip the stack path pulls both gates off harder as the through-current grows, so the stage has no second state above the clip.
+
+By hand the detector trips at an IREF of four times its pull-up current (NBIAS's unit is a quarter of IREF), 4.5 uA at tt, 27 C, 3.2 uA at ss, 125 C and 5.9 uA at ff, -40 C from the pull-up alone at half the supply. ``benches/linamp/hold.sp`` ramps IREF from 0 to 10 uA over 50 us and reads where H falls, where HOLD does and the time between, and places the two gate hold switches alone, off, with the whole supply across them. Over tt, ss and ff at -40, 27 and 125 C (``signoff run signoff/linamp_full.toml``, 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - IREF at which H falls, -40 / 27 / 125 C
+     - 5.07 / 4.20 / 3.32 uA
+     - 4.77 / 3.95 / 2.76 uA
+     - 5.35 / 4.43 / 3.53 uA
+   * - IREF at which HOLD lets go
+     - 5.81 / 5.03 / 4.33 uA
+     - 5.53 / 4.80 / 3.73 uA
+     - 6.08 / 5.23 / 4.49 uA
+   * - release delay
+     - 3.69 / 4.11 / 5.03 us
+     - 3.78 / 4.25 / 4.81 us
+     - 3.64 / 3.99 / 4.80 us
+   * - leakage of the hold switches, worst
+     - 1.39 nA at 125 C (PG)
+     - 0.64 nA at 125 C (PG)
+     - 3.51 nA at 125 C (PG)
+
+The simulated trip lies 7 % (tt, 27 C) to 15 % (ss, 125 C) under the hand value, and ``tests/test_linamp_hold.py`` holds it within 15 % at tt, 27 C. The leakage rows allow 2,000 nA, 0.2 % of the least crossover current (1 mA at code 0).
+
+``benches/linamp/startup.py`` runs six starts, each at codes 0, 16 and 31. Starts 1 and 2 ramp VDD and VDDP from 0 to 3.3 V in 10 us with IREF rising with them or arriving 1 us after them, from a PMOS mirror that cannot raise its pin above VDD. Starts 3 and 4 are start 2 with both gates, or the node voltages of a state past the clip with the integrating stage wound up (PG 2.2 V, NG 1.1 V, I at VDD, E at VREF), forced through 1 kohm for 200 ns once the supplies are up and before IREF arrives. Starts 5 and 6 force the same two states at 30 us, long after the release, with the bias up and no hold, which is the failing case of design review finding 21. The switching-stage source carries VDDP/40, so OUT sits at 1.65 V with both output devices off. The transients run from every node at 0 V without a shunt, and each run's end (40 us, 60 us for starts 5 and 6) is held against the operating point that the script finds without a shunt at the same code and corner. The through-current is the smaller of the main PMOS current (VDDP less IMON) and the main NMOS current (that less the OUT pin current), and its peak is taken from the last fall of HOLD to the end. ``benches/linamp/absent.sp`` ramps the supplies with IREF absent for 40 us, with PG, NG and the detector's nodes H, HB and DL started at 0 V, at 3.3 V, each at the rail that would turn its device on or release the hold, and each at the other. A node started at 3.3 V sits above both supplies until they rise, which is harder than any state that leakage can reach.
+
+Over tt, ss and ff at -40, 27 and 125 C (``signoff run signoff/linamp_full.toml``, 2026-12-22, 162 start-up and 36 IREF-absent runs):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Row
+     - Limit
+     - Worst
+   * - ``startup_end``, the end against the operating point, starts 1 to 6
+     - within 10 %
+     - +0.25 to +0.37 % in every run
+   * - ``startup_peak``, start 1 (IREF with the supplies)
+     - at most 10 mA
+     - 4.24 mA (ss, -40 C, code 31)
+   * - ``startup_peak``, starts 2 to 4
+     - at most 10 mA
+     - 4.00 mA (code 31); at codes 0 and 16 the peak is the end value
+   * - ``absent_through``, IREF absent
+     - at most 1 mA
+     - 0.42 mA (ff, 125 C, the releasing rails)
+
+The ends lie 0.25 to 0.37 % over the operating point in every run because the mirror that stands for the bias generator gives IREF a little over 10 uA, where the operating point takes an ideal 10 uA. Every release comes 8.4 to 17.8 us into the run, and in start 1 the hold lets go while the supplies are still rising, at 2.8 to 3.1 V. Starts 5 and 6 print no peak, since the forcing itself sets it, and every one of their runs comes back to the operating point. The CI form runs the same rows at its three corners, and its ``gate_hold_removed`` fault, which takes both gates' hold switches off, must fail ``absent_through``: without them the supply ramp alone carries 3.7 to 5.6 mA through both devices with every node started at 0 V.
+
+An earlier form of the hold (not kept) let go as soon as a copy of IREF passed the pull-up, and left E free: at code 16 with IREF 1 us late it peaked at 97 mA (tt, 27 C), 119 mA (ss, 125 C) and 165 mA (ff, -40 C) just after the release, because NBIAS and PCASD were still rising (NBIAS's 2.5 uA master charges the drivers' tails, about 2 us), the drivers' push mirrors were not yet working, and E sat 0.24 V under VREF. Holding E at VREF, taking the detector from NBIAS and delaying the release brought the peak down to the end value.
 
 Plots
 -----
 
-The loop gain, its phase and the follower response at tt, 27 C at the nine output points, and the offset over the 30 samples of the full-form run above, were made by ``python3 benches/linamp/plots.py`` (``make plots``) on 2026-12-21:
+The loop gain, its phase and the follower response at tt, 27 C at the nine output points, and the offset over the 30 samples of the full-form run of 2026-12-21, were made by ``python3 benches/linamp/plots.py`` (``make plots``) on 2026-12-21, on the netlist before the hold-off:
 
 .. image:: linamp_loop_tt.png
 
@@ -564,7 +685,7 @@ The loop gain, its phase and the follower response at tt, 27 C at the nine outpu
 Hand analysis against ngspice
 -----------------------------
 
-``timpa.analysis.schematic`` builds the nested loop of ``doc/analysis.rst`` from an operating point of the schematic and holds its unity-gain frequency, phase margin, driver poles and minor-loop gain against the loop bench, an open-loop AC of each driver and the minor-loop bench at every condition of rows 1 and 2 (``make hand``, table in ``doc/analysis.rst``). ``tests/test_linamp_loop.py`` runs one tt and one ss, 125 C condition in CI. In the run of 2026-12-21 on the present netlist the unity-gain frequency, phase margin, NMOS driver pole and minor-loop gain agree within 1.32 at every one of the 81 conditions. The PMOS driver pole does not at 10 conditions, all at -40 C, which the analysis document lists.
+``timpa.analysis.schematic`` builds the nested loop of ``doc/analysis.rst`` from an operating point of the schematic and holds its unity-gain frequency, phase margin, driver poles and minor-loop gain against the loop bench, an open-loop AC of each driver and the minor-loop bench at every condition of rows 1 and 2 (``make hand``, table in ``doc/analysis.rst``). ``tests/test_linamp_loop.py`` runs one tt and one ss, 125 C condition in CI. In the run of 2026-12-21, on the netlist before the hold-off, the unity-gain frequency, phase margin, NMOS driver pole and minor-loop gain agreed within 1.32 at every one of the 81 conditions; the whole run was not repeated on the present netlist, and ``tests/test_linamp_loop.py`` passes on it at its two conditions. The PMOS driver pole does not at 10 conditions, all at -40 C, which the analysis document lists.
 
 Device sizes
 ------------

@@ -1,6 +1,9 @@
 import importlib.util
+import os
 import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -49,3 +52,21 @@ def schematic_sim(folder, names, bench, scratch):
         f'[[bench]]\nname = "{bench}"\ndeck = "benches/primitives/{bench}.sp"\n'.replace("'", '"'))
     return subprocess.run(["signoff", "sim", str(configuration), bench, "--schematic", "--corner", "tt", "--samples", "0"],
                           cwd=ROOT, capture_output=True, text=True)
+
+
+def patched_linamp(folder, patch):
+    """The linamp netlist written from a copy of designs/ and timpa/ with a deliberate-test-bug patch applied."""
+    copy = folder / "copy"
+    for name in ("designs", "timpa"):
+        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    patched = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(patch)], cwd=copy,
+                             capture_output=True, text=True)
+    if patched.returncode != 0:
+        pytest.fail(f"{patch.name} no longer applies to designs/linamp/netlist.py:\n{patched.stdout}{patched.stderr}")
+
+    # the copy's own timpa before the editable install, so the netlister runs wholly from the copy
+    environment = os.environ | {"PYTHONPATH": str(copy)}
+    built = subprocess.run([sys.executable, "designs/linamp/netlist.py", str(copy / "build")], cwd=copy,
+                           env=environment, capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    return copy / "build/linamp.spice"

@@ -1,16 +1,19 @@
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import patched_linamp
 from timpa import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/linamp/linamp.spice"
 BENCH = ROOT / "benches/linamp/authority.py"
+STACK_FAULT = ROOT / "tests/faults/stack_pull_off_removed.patch"
 
 
 def load(path, name):
@@ -20,27 +23,37 @@ def load(path, name):
     return module
 
 
-def hand_off_ua(code, sizes):
-    """Pull-off with both sensed currents past the clip and the integrating stage at its low rail.
+def hand_off_ua(code, sizes, through_ma=4.0):
+    """Pull-off with both sensed currents at the clip or past it and the integrating stage at its low rail.
 
     Q's diode then carries bias + clip - ref, the injection copy its share of that, and the reference side's
-    copy nothing, and the drivers' mirrors multiply by 3.
+    copy nothing. Past the clip the stack path adds its copy's share of each sensed current's quarter past
+    10 uA. The drivers' mirrors multiply by 3.
     """
     unit = 2.5
     bias, clip = 8 * unit, 16 * unit
     reference = (15 + code) * 10 / 15
-    return (bias + clip - reference) * sizes["xo_inject"] / 4 * 3
+    excess = max(0.0, through_ma * 1000 / 100 / 4 - clip / 4)
+    return ((bias + clip - reference) * sizes["xo_inject"] / 4 + excess * sizes["xo_stack"] / 4) * 3
+
+
+def sweep(folder, netlist):
+    authority = load(BENCH, "linamp_authority")
+    header = folder / "header.spice"
+    header.write_text(spice.header("tt", 27) + "\n")
+    return spice.run(spice.command_deck(authority.BENCH, header, netlist), folder / "run", authority.FIGURES)
+
+
+def grows(figures, gate):
+    points = [figures[f"{gate}_off_{through}_ua"] for through in ("4ma", "5ma", "10ma", "20ma", "30ma", "100ma")]
+    return points == sorted(points) and points[-1] > 5 * points[0]
 
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
     if not NETLIST.is_file():
         pytest.skip("run make first")
-    authority = load(BENCH, "linamp_authority")
-    folder = tmp_path_factory.mktemp("authority")
-    header = folder / "header.spice"
-    header.write_text(spice.header("tt", 27) + "\n")
-    return spice.run(spice.command_deck(authority.BENCH, header, NETLIST), folder / "run", authority.FIGURES)
+    return sweep(tmp_path_factory.mktemp("authority"), NETLIST)
 
 
 # at tt, 27 C the clipped copies carry 42 and 44 uA, not 40, and the injection copies, their drains near 2 V
@@ -60,25 +73,42 @@ def test_the_pull_off_falls_as_the_code_rises(figures):
 
 def test_the_swept_pull_off_agrees_with_the_hand_value_at_10_ma(figures):
     sizes = load(ROOT / "designs/linamp/netlist.py", "linamp_netlist").SIZES
-    hand = hand_off_ua(31, sizes)
+    hand = hand_off_ua(31, sizes, 10)
     for gate in ("pg", "ng"):
         assert figures[f"{gate}_off_10ma_ua"] == pytest.approx(hand, rel=0.3), gate
 
 
-# a listed miss: design review finding 21 asks for a pull-off that grows with the through-current past the clip,
-# and the design does not have that path yet, so past the clip the pull-off stays at the clipped path's value
-@pytest.mark.xfail(strict=True, reason="finding 21: no pull-off path grows past the clip yet")
+# design review finding 21: past the clip the pull-off grows with the through-current
 def test_the_pull_off_grows_with_the_through_current_past_the_clip(figures):
     for gate in ("pg", "ng"):
-        points = [figures[f"{gate}_off_{through}_ua"] for through in ("4ma", "5ma", "10ma", "30ma", "100ma")]
-        assert points == sorted(points), gate
-        assert points[-1] > 5 * points[0], gate
+        assert grows(figures, gate), gate
+
+
+def test_without_the_stack_copies_the_pull_off_stops_growing(tmp_path):
+    netlist = patched_linamp(tmp_path, STACK_FAULT)
+    cell = re.search(r"(?ms)^\.subckt linamp_xover .*?^\.ends", netlist.read_text())
+    assert cell and "XMXS " not in cell[0] and "XMXSN " not in cell[0], "the netlist is not the patched one"
+
+    found = sweep(tmp_path, netlist)
+    for gate in ("pg", "ng"):
+        assert not grows(found, gate), gate
+
+
+# with the NMOS side held far past the clip the stack branch carries the PMOS side's excess alone, 6 uA at
+# each gate for each uA of it, 15 uA per mA of through-current
+def test_the_stack_path_gain_agrees_with_the_hand_value(figures):
+    sizes = load(ROOT / "designs/linamp/netlist.py", "linamp_netlist").SIZES
+    hand = (hand_off_ua(31, sizes, 30) - hand_off_ua(31, sizes, 10)) / 20
+    assert hand == pytest.approx(15)
+    for gate in ("pg", "ng"):
+        assert figures[f"{gate}_stack_ua_per_ma"] == pytest.approx(hand, rel=0.25), gate
 
 
 def test_past_the_clip_the_least_pull_off_is_no_more_than_any_listed_point(figures):
     for gate in ("pg", "ng"):
         least = figures[f"{gate}_off_least_ua"]
-        listed = [figures[f"{gate}_off_{through}_ua"] for through in ("4ma", "5ma", "10ma", "30ma", "100ma", "600ma")]
+        listed = [figures[f"{gate}_off_{through}_ua"] for through in ("4ma", "5ma", "10ma", "20ma", "30ma", "100ma",
+                                                                        "600ma")]
         assert least <= min(listed) + 1e-6
         assert least > 0
 
@@ -96,11 +126,11 @@ def stand_in(sign):
     error reads 100 uA with their XOVER lines left open.
     """
     ports = {
-        "linamp_bias": "VDD VSS IREF NBIAS PBIAS NCAS PCAS NCASD PCASD VREF VSW PCG NCG",
-        "linamp_dac": "VDD VSS Q IREF T4 T3 T2 T1 T0",
-        "linamp_xover": "VDD VSS GSP GSN Q NBIAS PBIAS PUSHP PULLP PUSHN PULLN",
-        "linamp_drvp": "VDD VSS E VREF PG XPUSH XPULL NBIAS NCASD PCASD",
-        "linamp_drvn": "VDD VSS E VREF NG XPUSH XPULL NBIAS NCASD PCASD",
+        "linamp_bias": "VDD VSS IREF NBIAS PBIAS NCAS PCAS NCASD PCASD VREF VSW PCG NCG HOLD HOLDB",
+        "linamp_dac": "VDD VSS Q IREF T4 T3 T2 T1 T0 HOLDB",
+        "linamp_xover": "VDD VSS GSP GSN Q NBIAS PBIAS PUSHP PULLP PUSHN PULLN HOLD",
+        "linamp_drvp": "VDD VSS E VREF PG XPUSH XPULL NBIAS NCASD PCASD VDDP HOLDB",
+        "linamp_drvn": "VDD VSS E VREF NG XPUSH XPULL NBIAS NCASD PCASD HOLD",
     }
     lines = [".subckt la_recv_n D G S B", "R1 D S 1k", ".ends", ".subckt la_recv_p D G S B", "R1 D S 1k", ".ends"]
     for name, nets in ports.items():

@@ -1,14 +1,11 @@
 import math
-import os
 import re
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import patched_linamp
 from test_linamp_benches import DEFAULTS, LOAD_OHMS, ROOT, run, stand_in
 from timpa import spice
 from timpa.analysis.schematic import OPTIONS
@@ -319,20 +316,7 @@ def test_schematic_flag_follows_the_device_currents(tmp_path):
 
 
 def test_schematic_swapped_flag_inputs_fail_both_flag_rows(tmp_path):
-    copy = tmp_path / "copy"
-    for folder in ("designs", "timpa"):
-        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    patched = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(FAULT)], cwd=copy,
-                             capture_output=True, text=True)
-    if patched.returncode != 0:
-        pytest.fail(f"{FAULT.name} no longer applies to designs/linamp/netlist.py:\n{patched.stdout}{patched.stderr}")
-
-    # the copy's own timpa before the editable install, so the netlister runs wholly from the copy
-    environment = os.environ | {"PYTHONPATH": str(copy)}
-    built = subprocess.run([sys.executable, "designs/linamp/netlist.py", str(copy / "build")], cwd=copy,
-                           env=environment, capture_output=True, text=True)
-    assert built.returncode == 0, built.stdout + built.stderr
-    netlist = copy / "build/linamp.spice"
+    netlist = patched_linamp(tmp_path, FAULT)
     cell = re.search(r"(?ms)^\.subckt linamp_flag .*?^\.ends", netlist.read_text())
     assert cell and "XMFN F GSP " in cell[0] and "XMFP F GSN " in cell[0], "the netlist is not the patched one"
 

@@ -33,8 +33,9 @@ Vpin pin out 0
 Xdut vdd vddp 0 inp out pin iref t4 t3 t2 t1 t0 duty imon linamp
 
 * a start for XOVER's integrating stage, whose node gmin and source stepping
-* fail to find at some -40 C conditions
-.nodeset v(xdut.xxover.i)=1.0 v(xdut.xxover.ki)=1.3
+* fail to find at some -40 C conditions, and for the hold's lines and its weak
+* nodes at their released levels
+.nodeset v(xdut.xxover.i)=1.0 v(xdut.xxover.ki)=1.3 v(xdut.hold)=0 v(xdut.holdb)=3.3 v(xdut.xbias.h)=0 v(xdut.xbias.dl)=0 v(xdut.xdac.ss)=0
 
 * Each run settles for 0.5 us and is then kept for two periods, which linearize
 * puts on a 0.1 ns grid. The share of grid points at which DUTY is above VDD/2

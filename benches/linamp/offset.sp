@@ -28,8 +28,9 @@ Bsw 0 out I = max(min(v(out), {vdd} - 0.1), 0.1)/20 - v(ictl)
 Xdut vdd vddp 0 inp out out iref t4 t3 t2 t1 t0 duty imon linamp
 
 * a start for XOVER's integrating stage, whose node gmin and source stepping
-* fail to find at some -40 C conditions
-.nodeset v(xdut.xxover.i)=1.0 v(xdut.xxover.ki)=1.3
+* fail to find at some -40 C conditions, and for the hold's lines and its weak
+* nodes at their released levels
+.nodeset v(xdut.xxover.i)=1.0 v(xdut.xxover.ki)=1.3 v(xdut.hold)=0 v(xdut.holdb)=3.3 v(xdut.xbias.h)=0 v(xdut.xbias.dl)=0 v(xdut.xdac.ss)=0
 
 .control
 * transient operating point in 10 ns steps when the others fail; 100 ns failed at -40 C

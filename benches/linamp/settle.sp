@@ -27,8 +27,9 @@ Isw 0 out dc {vout/20 - iout}
 Xdut vdd vddp 0 inp out out iref t4 t3 t2 t1 t0 duty imon linamp
 
 * a start for XOVER's integrating stage, whose node gmin and source stepping
-* fail to find at some -40 C conditions
-.nodeset v(xdut.xxover.i)=1.0 v(xdut.xxover.ki)=1.3
+* fail to find at some -40 C conditions, and for the hold's lines and its weak
+* nodes at their released levels
+.nodeset v(xdut.xxover.i)=1.0 v(xdut.xxover.ki)=1.3 v(xdut.hold)=0 v(xdut.holdb)=3.3 v(xdut.xbias.h)=0 v(xdut.xbias.dl)=0 v(xdut.xdac.ss)=0
 
 * dist is OUT's distance from its final value in steps. An overshoot is the peak
 * of dist over one excursion above zero after the step. Excursions under 5 % of

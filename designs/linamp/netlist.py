@@ -50,6 +50,7 @@ SIZES = {
     "xo_iload": (2, 1, 40),
     "xo_ci_side": 25.8,
     "xo_iinject": (1, 5, 4),
+    "xo_stack": 8,
 }
 
 
@@ -115,14 +116,27 @@ PUNIT = dict(w=5, l=2)
 NWIDE = dict(w=10, l=2)
 
 
+# always-on pull-up of about 1 uA (0.8 uA at ss, 125 C; 1.5 uA at ff, -40 C), and the weak pull-down of the
+# start-up delays, 0.47 uA at 3.3 V on its gate (0.31 to 0.68 uA)
+PULLUP = dict(w=0.5, l=40)
+SLOW_N = dict(w=0.3, l=200)
+
+
 # DAC unit: 0.667 uA, 15 units for the 10 uA base
 DAC_UNIT = dict(w=2, l=4)
 DAC_SWITCH = dict(w=2, l=0.45)
 
 
+def slow_fall(block, label, node, gate):
+    """A node that rises at once while gate is low and falls over about 4 us after gate rises."""
+    block.pmos(f"{label}P", "la_inv_p", node, gate, "VDD", 1, w=4, l=0.5)
+    block.nmos(f"{label}N", "la_slow_n", node, gate, "VSS", 1, **SLOW_N)
+    block.nmos(f"{label}C", "la_delay_cap", "VSS", node, "VSS", 2, w=10, l=10)
+
+
 def bias(parts):
     block = Block(parts, "BIAS", ["VDD", "VSS", "IREF", "NBIAS", "PBIAS", "NCAS", "PCAS", "NCASD", "PCASD",
-                                  "VREF", "VSW", "PCG", "NCG"])
+                                  "VREF", "VSW", "PCG", "NCG", "HOLD", "HOLDB"])
     # IREF into the master diode, which is the DAC's unit with its switch held on, and the PMOS master from a
     # 10 uA copy
     block.nmos("MN0", "la_dac_15", "IREF", "IREF", "SR", 15, **DAC_UNIT)
@@ -152,11 +166,29 @@ def bias(parts):
     # output cascode gates held at the far rails
     block.nmos("MN7", "la_tie_n", "PCG", "VDD", "VSS", 1, w=1, l=0.6)
     block.pmos("MP6", "la_tie_p", "NCG", "VSS", "VDD", 1, w=1, l=0.5)
+
+    # bias detector: a 2.5 uA unit of NBIAS against an always-on PMOS of about 1 uA, so H is high and HOLD
+    # is asserted while IREF is under about 4 times the pull-up current. NBIAS is the slowest bias line (it
+    # charges the drivers' tails), so the gates are not let go before the drivers can hold them.
+    block.nmos("MND", "la_nbias1", "H", "NBIAS", "VSS", 1, **NUNIT)
+    block.pmos("MPU", "la_pullup", "H", "VSS", "VDD", 1, **PULLUP)
+    block.nmos("MHN0", "la_inv_n", "HB", "H", "VSS", 1, w=2, l=0.6)
+    block.pmos("MHP0", "la_inv_p", "HB", "H", "VDD", 1, w=4, l=0.5)
+
+    # release delay: DL rises at once when H rises, and falls through a slow pull-down of about 0.45 uA
+    # into 0.9 pF, so HOLD lets go some 4 us after H falls, once PCASD has followed NBIAS. Every weak node
+    # of the detector sits near VSS in operation, where gmin stepping also pulls it, so the stepping
+    # never passes through the held state.
+    slow_fall(block, "MDL", "DL", "HB")
+    block.nmos("MHN1", "la_inv_n", "HOLDB", "DL", "VSS", 1, w=2, l=0.6)
+    block.pmos("MHP1", "la_inv_p", "HOLDB", "DL", "VDD", 1, w=4, l=0.5)
+    block.nmos("MHN2", "la_inv_n", "HOLD", "HOLDB", "VSS", 1, w=2, l=0.6)
+    block.pmos("MHP2", "la_inv_p", "HOLD", "HOLDB", "VDD", 1, w=4, l=0.5)
     return block
 
 
 def ea(parts):
-    block = Block(parts, "EA", ["VDD", "VSS", "INP", "INN", "E", "PBIAS", "NCAS", "PCAS", "VSW"])
+    block = Block(parts, "EA", ["VDD", "VSS", "INP", "INN", "E", "PBIAS", "NCAS", "PCAS", "VSW", "VREF", "HOLD"])
     # PMOS tail, steered to the NMOS pair above VSW
     block.pmos("MTP", f"la_pbias{SIZES['ea_tail']}", "TP", "PBIAS", "VDD", SIZES["ea_tail"], **PUNIT)
     block.add("PP", "la_ea_ppair", "pair", ["FNA", "FNB", "INN", "INP", "TP", "TP"], ring=True,
@@ -176,6 +208,10 @@ def ea(parts):
     block.nmos("MNB", "la_ea_ncas", "E", "NCAS", "FNB", 2, w=10, l=SIZES["ea_cascode_l"])
     block.nmos("MBA", "la_ea_bottom", "FNA", "YA", "VSS", SIZES["ea_bottom"][0], w=5, l=SIZES["ea_bottom"][1])
     block.nmos("MBB", "la_ea_bottom", "FNB", "YA", "VSS", SIZES["ea_bottom"][0], w=5, l=SIZES["ea_bottom"][1])
+
+    # while the gates are held the loop is open and E would run to a rail, so it is held at VREF, where
+    # both drivers stand balanced at the release
+    block.nmos("MHE", "la_hold_e", "E", "HOLD", "VREF", 1, w=1, l=0.6)
     return block
 
 
@@ -186,7 +222,8 @@ def driver(parts, name, gate, tail_fingers, units):
     XOVER draws its correction from them.
     """
     side = name[-1].lower()
-    block = Block(parts, name, ["VDD", "VSS", "E", "VREF", gate, "XPUSH", "XPULL", "NBIAS", "NCASD", "PCASD"])
+    hold = ["VDDP", "HOLDB"] if side == "p" else ["HOLD"]
+    block = Block(parts, name, ["VDD", "VSS", "E", "VREF", gate, "XPUSH", "XPULL", "NBIAS", "NCASD", "PCASD", *hold])
     block.nmos("MT", f"la_drv{side}_tail", "T", "NBIAS", "VSS", tail_fingers, **NWIDE)
     block.add("PAIR", f"la_drv{side}_pair", "pair", ["XPUSH", "XPULL", "E", "VREF", "T", "VSS"], ring=True,
               device=NHV, n=4, w=10, l=1, rows=2)
@@ -196,6 +233,13 @@ def driver(parts, name, gate, tail_fingers, units):
               device=PHV, w=10, l=0.5, ratio=1, units=units, current_ma=0.4)
     block.add("PULL", f"la_drv{side}_pull", "mirror", ["N1", gate, "NCASD", "VSS", "VSS"],
               device=NHV, w=10, l=1, ratio=3, units=units // 2, current_ma=1.0)
+
+    # the hold switch takes the gate to its off rail while the bias is missing, against the mirrors' full
+    # current at part bias
+    if side == "p":
+        block.pmos("MHOLD", "la_hold_p", gate, "HOLDB", "VDDP", 4, w=10, l=0.5, b="VDDP")
+    else:
+        block.nmos("MHOLD", "la_hold_n", gate, "HOLD", "VSS", 4, w=5, l=0.6)
     return block
 
 
@@ -245,7 +289,8 @@ def sense(parts):
 
 
 def xover(parts):
-    block = Block(parts, "XOVER", ["VDD", "VSS", "GSP", "GSN", "Q", "NBIAS", "PBIAS", "PUSHP", "PULLP", "PUSHN", "PULLN"])
+    block = Block(parts, "XOVER", ["VDD", "VSS", "GSP", "GSN", "Q", "NBIAS", "PBIAS", "PUSHP", "PULLP", "PUSHN", "PULLN",
+                                   "HOLD"])
     # the sensed currents, each clipped near 40 uA: a = min(Ip, 40u) on PA, b = min(In, 40u) on NB
     block.nmos("MAC", "la_recv_n", "CA", "GSP", "VSS", 8, w=10, l=SIZES["recv_l"])
     block.pmos("MCLP", "la_clip_p", "CA", "VCLP", "PA", 2, w=5, l=1)
@@ -285,6 +330,7 @@ def xover(parts):
     block.nmos("MLI2", "la_xo_iload", "I", "KI", "VSS", SIZES["xo_iload"][0], w=SIZES["xo_iload"][1],
                l=SIZES["xo_iload"][2])
     block.add("CI", "la_xo_ci", "cmim", ["I", "VSS"], side=SIZES["xo_ci_side"], pattern="A", rows=1)
+    block.nmos("MIR", "la_xo_reset", "I", "HOLD", "VSS", 1, w=1, l=0.6)
 
     # into the drivers: the excess over the reference raises PG and lowers NG
     block.nmos("MXP", f"la_xo_inject{SIZES['xo_inject']}", "PUSHP", "Q", "VSS", SIZES["xo_inject"], w=5, l=1)
@@ -292,18 +338,49 @@ def xover(parts):
     fingers, width, length = SIZES["xo_iinject"]
     block.nmos("MXPR", "la_xo_iinject", "PULLP", "I", "VSS", fingers, w=width, l=length)
     block.nmos("MXNR", "la_xo_iinject", "PUSHN", "I", "VSS", fingers, w=width, l=length)
+
+    # stack pull-off: past the clip the path through Q is fixed, so the smaller of the two sides' excesses
+    # over 10 uA (a quarter of the clip, 4 mA in the stage) pulls both gates off as well. Each excess is
+    # exactly zero under the clip, so at full load the off side keeps the branch shut whatever the on side
+    # carries. The lower device copies its excess twice over, so that with equal excesses the upper one
+    # keeps the headroom to carry its own.
+    block.nmos("MSA", "la_xo_scopy_n", "EA", "GSP", "VSS", 2, w=10, l=SIZES["recv_l"])
+    block.pmos("MTA", "la_pbias4", "EA", "PBIAS", "VDD", 4, **PUNIT)
+    block.pmos("MEA", "la_xo_pdiode", "EA", "EA", "VDD", 4, w=5, l=1)
+    block.pmos("MEA2", "la_xo_pdiode", "FA", "EA", "VDD", 4, w=5, l=1)
+    block.nmos("MFA", "la_xo_ndiode", "FA", "FA", "VSS", 4, w=5, l=1)
+    block.pmos("MSN", "la_xo_scopy_p", "EB", "GSN", "VDD", 4, w=10, l=SIZES["recv_l"])
+    block.nmos("MTB", "la_nbias4", "EB", "NBIAS", "VSS", 4, **NUNIT)
+    block.nmos("MEB", "la_xo_ndiode", "EB", "EB", "VSS", 4, w=5, l=1)
+    stack = SIZES["xo_stack"]
+    block.pmos("MSR", "la_xo_pdiode", "SR", "SR", "VDD", 4, w=5, l=1)
+    block.nmos("MSP", "la_xo_ndiode", "SR", "FA", "SZ", 4, w=5, l=1)
+    block.nmos("MSM", f"la_xo_stack{stack}", "SZ", "EB", "VSS", stack, w=5, l=1)
+    block.pmos("MSRC", "la_xo_pdiode", "ST", "SR", "VDD", 4, w=5, l=1)
+    block.nmos("MSD", "la_xo_ndiode", "ST", "ST", "VSS", 4, w=5, l=1)
+    block.nmos("MXS", f"la_xo_stack{stack}", "PUSHP", "ST", "VSS", stack, w=5, l=1)
+    block.nmos("MXSN", f"la_xo_stack{stack}", "PULLN", "ST", "VSS", stack, w=5, l=1)
     return block
 
 
 def dac(parts):
     trims = [f"TRIM[{bit}]" for bit in range(4, -1, -1)]
-    block = Block(parts, "DAC", ["VDD", "VSS", "Q", "IREF", *trims])
+    block = Block(parts, "DAC", ["VDD", "VSS", "Q", "IREF", *trims, "HOLDB"])
     block.nmos("MBASE", "la_dac_15", "Q", "IREF", "SB", 15, **DAC_UNIT)
     block.nmos("MSB", "la_dac_switch_15", "SB", "VDD", "VSS", 15, **DAC_SWITCH)
     for bit in range(5):
         units = 2 ** bit
         block.nmos(f"MBIT{bit}", f"la_dac_{units}", "Q", "IREF", f"S{bit}", units, **DAC_UNIT)
         block.nmos(f"MSW{bit}", f"la_dac_switch_{units}", f"S{bit}", f"TRIM[{bit}]", "VSS", units, **DAC_SWITCH)
+
+    # soft start: while HOLD is asserted SS sits at VDD and MSS draws more than the top reference, which
+    # MSP and MSQ give to Q. After the release SS falls through a slow pull-down until MSS is off, about
+    # 4 us, so the reference seen at Q rises from below zero to the code's value. At rest SS sits at VSS
+    # and MSQ only leaks, and no device stands in the units' gate line.
+    slow_fall(block, "MSL", "SS", "HOLDB")
+    block.nmos("MSS", "la_dac_soft", "SP", "SS", "VSS", 1, w=1, l=4)
+    block.pmos("MSP", "la_dac_soft_mirror", "SP", "SP", "VDD", 2, w=5, l=1)
+    block.pmos("MSQ", "la_dac_soft_mirror", "Q", "SP", "VDD", 2, w=5, l=1)
     return block
 
 
@@ -333,19 +410,20 @@ def blocks(parts):
     trims = [f"TRIM[{bit}]" for bit in range(4, -1, -1)]
     made = {
         "BIAS": (bias(parts), ["VDD", "VSS", "IREF", "NBIAS", "PBIAS", "NCAS", "PCAS", "NCASD", "PCASD", "VREF",
-                               "VSW", "PCG", "NCG"]),
-        "EA": (ea(parts), ["VDD", "VSS", "INP", "INN", "E", "PBIAS", "NCAS", "PCAS", "VSW"]),
-        "DRVP": (driver(parts, "DRVP", "PG", SIZES["drvp_tail"], SIZES["drvp_units"]), ["VDD", "VSS", "E", "VREF", "PG", "PUSHP", "PULLP", "NBIAS",
-                                                     "NCASD", "PCASD"]),
-        "DRVN": (driver(parts, "DRVN", "NG", SIZES["drvn_tail"], SIZES["drvn_units"]), ["VDD", "VSS", "E", "VREF", "NG", "PUSHN", "PULLN", "NBIAS",
-                                                    "NCASD", "PCASD"]),
+                               "VSW", "PCG", "NCG", "HOLD", "HOLDB"]),
+        "EA": (ea(parts), ["VDD", "VSS", "INP", "INN", "E", "PBIAS", "NCAS", "PCAS", "VSW", "VREF", "HOLD"]),
+        "DRVP": (driver(parts, "DRVP", "PG", SIZES["drvp_tail"], SIZES["drvp_units"]),
+                 ["VDD", "VSS", "E", "VREF", "PG", "PUSHP", "PULLP", "NBIAS", "NCASD", "PCASD", "VDDP", "HOLDB"]),
+        "DRVN": (driver(parts, "DRVN", "NG", SIZES["drvn_tail"], SIZES["drvn_units"]),
+                 ["VDD", "VSS", "E", "VREF", "NG", "PUSHN", "PULLN", "NBIAS", "NCASD", "PCASD", "HOLD"]),
         "COMP": (comp(parts), ["E", "PG", "NG", "OUT"]),
         "POWER": (power(parts), ["VDDP", "VSS", "OUT", "PG", "NG", "PCG", "NCG", "XP", "SDP", "SXP", "XN", "SDN",
                                  "SXN"]),
         "SENSE": (sense(parts), ["VDD", "VSS", "XP", "SDP", "SXP", "XN", "SDN", "SXN", "NBIAS", "PBIAS", "GSP",
                                  "GSN"]),
-        "XOVER": (xover(parts), ["VDD", "VSS", "GSP", "GSN", "Q", "NBIAS", "PBIAS", "PUSHP", "PULLP", "PUSHN", "PULLN"]),
-        "DAC": (dac(parts), ["VDD", "VSS", "Q", "IREF", *trims]),
+        "XOVER": (xover(parts), ["VDD", "VSS", "GSP", "GSN", "Q", "NBIAS", "PBIAS", "PUSHP", "PULLP", "PUSHN", "PULLN",
+                                 "HOLD"]),
+        "DAC": (dac(parts), ["VDD", "VSS", "Q", "IREF", *trims, "HOLDB"]),
         "FLAG": (flag(parts), ["VDD", "VSS", "GSP", "GSN", "DUTY"]),
         "IMON": (imon(parts), ["VDD", "VSS", "GSP", "IMON", "PBIAS"]),
     }
