@@ -166,7 +166,7 @@ The reasons below come from sizing runs of the loop bench on earlier netlists at
 Simulation
 ----------
 
-The benches in ``benches/linamp/`` are plain ngspice decks run by ``signoff run signoff/linamp.toml`` (CI form: tt 27 C, ss 125 C and ff -40 C, and 10 samples at tt) and ``signoff/linamp_full.toml`` (every corner at -40, 27 and 125 C, 30 samples). Both include ``signoff/linamp.common.toml``, which lists the cell and the benches and sets Gear integration for every simulation. The start-up, IREF-absent and hold decks run without a shunt ("Start-up"), and every other deck sets ``rshunt=1e8`` itself: with the shunt the operating point converges from gmin or source stepping at most conditions, where without it some did not. The 100 Mohm shunt on every node draws 10 nA per volt, against the design's smallest currents: 0.04 % of the DAC's 20.7 uA at mid code on its 0.75 V output node, 0.5 % of the 2.5 uA tail of XOVER's integrating stage at the 1.3 V of its load diode, and the DC gain of that stage, which the shunt on I sets ("Circuits"). ``method=gear`` is for the rest. With the integrating stage in XOVER, gmin and source stepping fail at some -40 C conditions, and ngspice's transient fallback under the trapezoidal rule either stopped on a time step too small at IREF or returned a state still moving (OUT at 2.35 V for 2.8 V). Under Gear integration the fallback at ff, -40 C, 2.8 V, zero current returns the operating point that gmin stepping finds when given ``.nodeset`` values for I and its load diode, 3.5739 mA of VDD current in both (2026-12-21). Every bench carries such a ``.nodeset`` as a start, and the transient benches run under the same method. The fallback is not always right: at tt, -40 C, code 0, one sample's 20 us from zero ended with OUT at 2.24 V and I wound down to 0.36 V, a crossover current of -0.90 mA, so the reach bench reaches such a code again by DC sweeps. In the full form the fallback still serves the loop, drive, quiescent, offset and flagdc benches at some -40 C conditions, mostly at 2.8 V, and signoff notes it. With the hold-off in place the CI form of 2026-12-22 took six operating points from it: drive, quiescent and offset at ff, -40 C, 2.8 V, flagdc there and at 1.65 V, and flagdc in one sample at tt, where on the clean-clone run of db15817, before the hold-off, only flagdc at ff, 2.8 V and one sample each of flagdc and reach did. Adding ``.nodeset`` values for the stack path's and the soft start's nodes made the quiescent bench fall back at ff, 1.65 V as well, so they were not kept. The trim-reach bench lost 3 of the full form's 270 runs at -40 C: at tt, samples 7, 12 and 18 found no operating point at code 0 or code 31 by any method, and in a copy of sample 12 a 20 us transient from zero (what the fallback runs) ended in a limit cycle of OUT between 1.33 and 2.25 V at about 5 MHz until its time step collapsed at 49 us. The DC benches' switching-stage source follows OUT, which cancels the 20 ohm load in a transient and leaves the loop driving 50 pF alone; with the source constant, as in the transient benches, the same hard start settled in 29 of 30 samples at tt, -40 C, code 0, and the thirtieth stopped on a time step too small at 0.2 us. The same row run again with the hold's ``.nodeset`` values left out (``signoff sim signoff/linamp_full.toml reach --schematic --corner tt,ss,ff --samples 30 --at temp=-40,27,125``) lost 3 other runs, samples 12 and 28 at tt and 25 at ss, both at -40 C, so the values are not the cause. The 267 runs that converged lie at least 10.2 code steps inside the trim's range. Those figures were held only against the same bench at the neighbouring output voltages (at tt, -40 C the VDD current is 3.510 mA at 2.8 V and 3.518 mA at 1.65 V, the offset 0.69 and 0.60 mV), not against a converged operating point.
+The benches in ``benches/linamp/`` are plain ngspice decks run by ``signoff run signoff/linamp.toml`` (CI form: tt 27 C, ss 125 C and ff -40 C, and 10 samples at tt) and ``signoff/linamp_full.toml`` (every corner at -40, 27 and 125 C, 30 samples). Both include ``signoff/linamp.common.toml``, which lists the cell and the benches and sets Gear integration for every simulation. The start-up, IREF-absent and hold decks run without a shunt ("Start-up"), and every other deck sets ``rshunt=1e8`` itself: with the shunt the operating point converges from gmin or source stepping at most conditions, where without it some did not. The 100 Mohm shunt on every node draws 10 nA per volt, against the design's smallest currents: 0.04 % of the DAC's 20.7 uA at mid code on its 0.75 V output node, 0.5 % of the 2.5 uA tail of XOVER's integrating stage at the 1.3 V of its load diode, and the DC gain of that stage, which the shunt on I sets ("Circuits"). ``method=gear`` is for the rest. With the integrating stage in XOVER, gmin and source stepping fail at some -40 C conditions, and ngspice's transient fallback under the trapezoidal rule either stopped on a time step too small at IREF or returned a state still moving (OUT at 2.35 V for 2.8 V). Under Gear integration the fallback at ff, -40 C, 2.8 V, zero current returns the operating point that gmin stepping finds when given ``.nodeset`` values for I and its load diode, 3.5739 mA of VDD current in both (2026-12-21). Every bench carries such a ``.nodeset`` as a start, and the transient benches run under the same method. The fallback is not always right: at tt, -40 C, code 0, one sample's 20 us from zero ended with OUT at 2.24 V and I wound down to 0.36 V, a crossover current of -0.90 mA, so the reach bench reaches such a code again by DC sweeps. In the full form the fallback still serves the loop, drive, quiescent, offset and flagdc benches at some -40 C conditions, mostly at 2.8 V, and signoff notes it. With the hold-off in place the CI form of 2026-12-22 took seven operating points from it: drive, quiescent and offset at ff, -40 C, 2.8 V, flagdc there and at 1.65 V, flagdc in one sample at tt, and the minor bench at ff, -40 C, 2.8 V, -100 mA (a command, whose log signoff does not read), where on the clean-clone run of db15817, before the hold-off, only flagdc at ff, 2.8 V and one sample each of flagdc and reach did. Adding ``.nodeset`` values for the stack path's and the soft start's nodes made the quiescent bench fall back at ff, 1.65 V as well, so they were not kept. The trim-reach bench lost 3 of the full form's 270 runs at -40 C: at tt, samples 7, 12 and 18 found no operating point at code 0 or code 31 by any method, and in a copy of sample 12 a 20 us transient from zero (what the fallback runs) ended in a limit cycle of OUT between 1.33 and 2.25 V at about 5 MHz until its time step collapsed at 49 us. The DC benches' switching-stage source follows OUT, which cancels the 20 ohm load in a transient and leaves the loop driving 50 pF alone; with the source constant, as in the transient benches, the same hard start settled in 29 of 30 samples at tt, -40 C, code 0, and the thirtieth stopped on a time step too small at 0.2 us. The same row run again with the hold's ``.nodeset`` values left out (``signoff sim signoff/linamp_full.toml reach --schematic --corner tt,ss,ff --samples 30 --at temp=-40,27,125``) lost 3 other runs, samples 12 and 28 at tt and 25 at ss, both at -40 C, so the values are not the cause. The 267 runs that converged lie at least 10.2 code steps inside the trim's range. Those figures were held only against the same bench at the neighbouring output voltages (at tt, -40 C the VDD current is 3.510 mA at 2.8 V and 3.518 mA at 1.65 V, the offset 0.69 and 0.60 mV), not against a converged operating point.
 
 The switching-stage source takes two forms. In the DC benches it is a behavioural current of V(OUT)/20 ohm less the voltage of a source that holds iout, so the OUT pin current is exactly iout and source stepping ramps it with the supplies. It stops following OUT outside 0.1 V to VDD - 0.1 V, because a source that follows OUT everywhere leaves OUT with no DC conductance at the first Newton step, which threw OUT to megavolts at -40 C. In the AC and transient benches it is a constant current (vout/20 less iout, or the load's mean of 82.5 mA in the flag and slew benches), so the 20 ohm load is seen alone and no large capacitor stands in the circuit. The OUT pin current then differs from iout by the offset over 20 ohm, some 0.05 mA. Every bench sets ``optran 1 1 1 10n 20u 0``, a transient operating point in 10 ns steps over 20 us when gmin and source stepping fail, because the default 100 ns steps failed at -40 C, 2.8 V and -100 mA. signoff notes that some loop and flagdc runs of the full form converged only that way.
 
