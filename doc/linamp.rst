@@ -166,7 +166,7 @@ The reasons below come from sizing runs of the loop bench on earlier netlists at
 Simulation
 ----------
 
-The benches in ``benches/linamp/`` are plain ngspice decks run by ``signoff run signoff/linamp.toml`` (CI form: tt 27 C, ss 125 C and ff -40 C, and 10 samples at tt) and ``signoff/linamp_full.toml`` (every corner at -40, 27 and 125 C, 30 samples). Both include ``signoff/linamp.common.toml``, which lists the cell and the benches and sets Gear integration for every simulation. The start-up, IREF-absent and hold decks run without a shunt ("Start-up"), and every other deck sets ``rshunt=1e8`` itself: with the shunt the operating point converges from gmin or source stepping at most conditions, where without it some did not. The 100 Mohm shunt on every node draws 10 nA per volt, against the design's smallest currents: 0.04 % of the DAC's 20.7 uA at mid code on its 0.75 V output node, 0.5 % of the 2.5 uA tail of XOVER's integrating stage at the 1.3 V of its load diode, and the DC gain of that stage, which the shunt on I sets ("Circuits"). ``method=gear`` is for the rest. With the integrating stage in XOVER, gmin and source stepping fail at some -40 C conditions, and ngspice's transient fallback under the trapezoidal rule either stopped on a time step too small at IREF or returned a state still moving (OUT at 2.35 V for 2.8 V). Under Gear integration the fallback at ff, -40 C, 2.8 V, zero current returns the operating point that gmin stepping finds when given ``.nodeset`` values for I and its load diode, 3.5739 mA of VDD current in both (2026-12-21). Every bench carries such a ``.nodeset`` as a start, and the transient benches run under the same method. The fallback is not always right: at tt, -40 C, code 0, one sample's 20 us from zero ended with OUT at 2.24 V and I wound down to 0.36 V, a crossover current of -0.90 mA, so the reach bench reaches such a code again by DC sweeps. In the full form the fallback still serves the loop, drive, quiescent, offset and flagdc benches at some -40 C conditions, mostly at 2.8 V, and signoff notes it. With the hold-off in place the CI form of 2026-12-22 took seven operating points from it: drive, quiescent and offset at ff, -40 C, 2.8 V, flagdc there and at 1.65 V, flagdc in one sample at tt, and the minor bench at ff, -40 C, 2.8 V, -100 mA (a command, whose log signoff does not read), where on the clean-clone run of db15817, before the hold-off, only flagdc at ff, 2.8 V and one sample each of flagdc and reach did. Adding ``.nodeset`` values for the stack path's and the soft start's nodes made the quiescent bench fall back at ff, 1.65 V as well, so they were not kept. The trim-reach bench lost 3 of the full form's 270 runs at -40 C: at tt, samples 7, 12 and 18 found no operating point at code 0 or code 31 by any method, and in a copy of sample 12 a 20 us transient from zero (what the fallback runs) ended in a limit cycle of OUT between 1.33 and 2.25 V at about 5 MHz until its time step collapsed at 49 us. The DC benches' switching-stage source follows OUT, which cancels the 20 ohm load in a transient and leaves the loop driving 50 pF alone; with the source constant, as in the transient benches, the same hard start settled in 29 of 30 samples at tt, -40 C, code 0, and the thirtieth stopped on a time step too small at 0.2 us. The same row run again with the hold's ``.nodeset`` values left out (``signoff sim signoff/linamp_full.toml reach --schematic --corner tt,ss,ff --samples 30 --at temp=-40,27,125``) lost 3 other runs, samples 12 and 28 at tt and 25 at ss, both at -40 C, so the values are not the cause. The 267 runs that converged lie at least 10.2 code steps inside the trim's range. Those figures were held only against the same bench at the neighbouring output voltages (at tt, -40 C the VDD current is 3.510 mA at 2.8 V and 3.518 mA at 1.65 V, the offset 0.69 and 0.60 mV), not against a converged operating point.
+The benches in ``benches/linamp/`` are plain ngspice decks run by ``signoff run signoff/linamp.toml`` (CI form: tt 27 C, ss 125 C and ff -40 C, and 10 samples at tt) and ``signoff/linamp_full.toml`` (every corner at -40, 27 and 125 C, 30 samples). Both include ``signoff/linamp.common.toml``, which lists the cell and the benches and sets Gear integration for every simulation. The start-up, IREF-absent, hold and regulator decks run without a shunt ("Start-up" and "Sense regulators"), and every other deck sets ``rshunt=1e8`` itself: with the shunt the operating point converges from gmin or source stepping at most conditions, where without it some did not. The 100 Mohm shunt on every node draws 10 nA per volt, against the design's smallest currents: 0.04 % of the DAC's 20.7 uA at mid code on its 0.75 V output node, 0.5 % of the 2.5 uA tail of XOVER's integrating stage at the 1.3 V of its load diode, and the DC gain of that stage, which the shunt on I sets ("Circuits"). ``method=gear`` is for the rest. With the integrating stage in XOVER, gmin and source stepping fail at some -40 C conditions, and ngspice's transient fallback under the trapezoidal rule either stopped on a time step too small at IREF or returned a state still moving (OUT at 2.35 V for 2.8 V). Under Gear integration the fallback at ff, -40 C, 2.8 V, zero current returns the operating point that gmin stepping finds when given ``.nodeset`` values for I and its load diode, 3.5739 mA of VDD current in both (2026-12-21). Every bench carries such a ``.nodeset`` as a start, and the transient benches run under the same method. The fallback is not always right: at tt, -40 C, code 0, one sample's 20 us from zero ended with OUT at 2.24 V and I wound down to 0.36 V, a crossover current of -0.90 mA, so the reach bench reaches such a code again by DC sweeps. In the full form the fallback still serves the loop, drive, quiescent, offset and flagdc benches at some -40 C conditions, mostly at 2.8 V, and signoff notes it. With the hold-off in place the CI form of 2026-12-22 took seven operating points from it: drive, quiescent and offset at ff, -40 C, 2.8 V, flagdc there and at 1.65 V, flagdc in one sample at tt, and the minor bench at ff, -40 C, 2.8 V, -100 mA (a command, whose log signoff does not read), where on the clean-clone run of db15817, before the hold-off, only flagdc at ff, 2.8 V and one sample each of flagdc and reach did. Adding ``.nodeset`` values for the stack path's and the soft start's nodes made the quiescent bench fall back at ff, 1.65 V as well, so they were not kept. The trim-reach bench lost 3 of the full form's 270 runs at -40 C: at tt, samples 7, 12 and 18 found no operating point at code 0 or code 31 by any method, and in a copy of sample 12 a 20 us transient from zero (what the fallback runs) ended in a limit cycle of OUT between 1.33 and 2.25 V at about 5 MHz until its time step collapsed at 49 us. The DC benches' switching-stage source follows OUT, which cancels the 20 ohm load in a transient and leaves the loop driving 50 pF alone; with the source constant, as in the transient benches, the same hard start settled in 29 of 30 samples at tt, -40 C, code 0, and the thirtieth stopped on a time step too small at 0.2 us. The same row run again with the hold's ``.nodeset`` values left out (``signoff sim signoff/linamp_full.toml reach --schematic --corner tt,ss,ff --samples 30 --at temp=-40,27,125``) lost 3 other runs, samples 12 and 28 at tt and 25 at ss, both at -40 C, so the values are not the cause. The 267 runs that converged lie at least 10.2 code steps inside the trim's range. Those figures were held only against the same bench at the neighbouring output voltages (at tt, -40 C the VDD current is 3.510 mA at 2.8 V and 3.518 mA at 1.65 V, the offset 0.69 and 0.60 mV), not against a converged operating point.
 
 The switching-stage source takes two forms. In the DC benches it is a behavioural current of V(OUT)/20 ohm less the voltage of a source that holds iout, so the OUT pin current is exactly iout and source stepping ramps it with the supplies. It stops following OUT outside 0.1 V to VDD - 0.1 V, because a source that follows OUT everywhere leaves OUT with no DC conductance at the first Newton step, which threw OUT to megavolts at -40 C. In the AC and transient benches it is a constant current (vout/20 less iout, or the load's mean of 82.5 mA in the flag and slew benches), so the 20 ohm load is seen alone and no large capacitor stands in the circuit. The OUT pin current then differs from iout by the offset over 20 ohm, some 0.05 mA. Every bench sets ``optran 1 1 1 10n 20u 0``, a transient operating point in 10 ns steps over 20 us when gmin and source stepping fail, because the default 100 ns steps failed at -40 C, 2.8 V and -100 mA. signoff notes that some loop and flagdc runs of the full form converged only that way.
 
@@ -259,8 +259,13 @@ The switching-stage source takes two forms. In the DC benches it is a behavioura
      - IREF ramped from 0 to 10 uA after the supplies, the IREF at which H and HOLD fall, and the gate hold switches alone, off
      - 3
      - 0.9
+   * - regulator
+     - ``ring_p``, ``ring_n``, ``pm_p_deg``, ``pm_n_deg``, ``ugf_p_mhz``, ``ugf_n_mhz``, ``gain_p``, ``gain_n``
+     - ``regulator.py``: for each side a Tian probe at the sense regulator's pass gate, with every other loop closed, then a kick of 0.2 uA for 2 ns into that gate under the trapezoidal rule, 2 us in steps of at most 0.1 ns; the ring is the gate's peak-to-peak swing from 1.5 to 2 us over that in the 0.5 us from the kick (see "Sense regulators")
+     - 9
+     - 14.6
 
-The core-minutes are single-thread ngspice times of one run at each of the CI corners, taken from the decks of the CI-form run of 2026-12-21 on the schematic, times the runs of that form. Those of the startup, absent and hold benches are the summed run times of the CI-form run of 2026-12-22, with eight runs at a time on eight cores. The reach bench's cost is a single run's time at tt, 11 s, times the ten samples. The sweep is there because at tt, -40 C a cold operating point at code 0 fell to ngspice's transient fallback in one sample and returned a state still settling (a crossover current of -0.90 mA), where the sweep reaches 0.88 mA; that run takes 6 min. Sweeping every code from 16 instead failed outright in three of the full form's 270 runs. The CI form also runs five faults, each a deliberate-test-bug patch applied to a copy. ``gate_hold_removed`` takes both gates' hold switches off and must fail ``absent_through`` ("Start-up"). ``integrator_disconnected`` puts the copies on DRVP's pull and DRVN's push inputs back on QR at the size of the copies on Q, as before the integrating stage, and must fail ``trim_reach``. ``minor_injection_8x`` raises the minor loop's injection eight times, which sets it ringing at every output point, and must fail the settle row (it repeats the settle bench's 27 runs). Before the integrating stage the fault raised the injection sixteen times; with the stage in place that netlist had no operating point at ff, -40 C, 1.65 V, -100 mA, which voids the row instead of failing it, while at eight times every one of the 27 runs gives a ratio of 0.63 or more (11.1 at tt, 2.8 V, -100 mA). ``flag_inputs_swapped_threshold`` and ``flag_inputs_swapped_duty`` swap the FLAG comparator's inputs and must fail the flag threshold and the flag duty row. The settle bench's 5 % threshold keeps a ring that is damped within a few cycles from reading as ringing: at tt, 27 C, 0.5 V and zero current, on the netlist with 2 um receiving diodes, the step left a 1.8 % and a 1.0 % peak about a 7.7 % dip, which a 1 % threshold read as a ratio of 0.55.
+The core-minutes are single-thread ngspice times of one run at each of the CI corners, taken from the decks of the CI-form run of 2026-12-21 on the schematic, times the runs of that form. Those of the startup, absent and hold benches are the summed run times of the CI-form run of 2026-12-22, with eight runs at a time on eight cores. That of the regulator bench is the summed run time of its nine CI-form runs (``signoff sim signoff/linamp.toml regulator --schematic --corner tt,ss,ff``, 2026-12-22), nine at a time on eight cores. The reach bench's cost is a single run's time at tt, 11 s, times the ten samples. The sweep is there because at tt, -40 C a cold operating point at code 0 fell to ngspice's transient fallback in one sample and returned a state still settling (a crossover current of -0.90 mA), where the sweep reaches 0.88 mA; that run takes 6 min. Sweeping every code from 16 instead failed outright in three of the full form's 270 runs. The CI form also runs five faults, each a deliberate-test-bug patch applied to a copy. ``gate_hold_removed`` takes both gates' hold switches off and must fail ``absent_through`` ("Start-up"). ``integrator_disconnected`` puts the copies on DRVP's pull and DRVN's push inputs back on QR at the size of the copies on Q, as before the integrating stage, and must fail ``trim_reach``. ``minor_injection_8x`` raises the minor loop's injection eight times, which sets it ringing at every output point, and must fail the settle row (it repeats the settle bench's 27 runs). Before the integrating stage the fault raised the injection sixteen times; with the stage in place that netlist had no operating point at ff, -40 C, 1.65 V, -100 mA, which voids the row instead of failing it, while at eight times every one of the 27 runs gives a ratio of 0.63 or more (11.1 at tt, 2.8 V, -100 mA). ``flag_inputs_swapped_threshold`` and ``flag_inputs_swapped_duty`` swap the FLAG comparator's inputs and must fail the flag threshold and the flag duty row. The settle bench's 5 % threshold keeps a ring that is damped within a few cycles from reading as ringing: at tt, 27 C, 0.5 V and zero current, on the netlist with 2 um receiving diodes, the step left a 1.8 % and a 1.0 % peak about a 7.7 % dip, which a 1 % threshold read as a ratio of 0.55.
 
 Results
 -------
@@ -672,6 +677,13 @@ Over tt, ss and ff at -40, 27 and 125 C (``signoff run signoff/linamp_full.toml`
 The ends lie 0.25 to 0.37 % over the operating point in every run because the mirror that stands for the bias generator gives IREF a little over 10 uA, where the operating point takes an ideal 10 uA. Every release comes 8.4 to 17.8 us into the run, and in start 1 the hold lets go while the supplies are still rising, at 2.8 to 3.1 V. Starts 5 and 6 print no peak, since the forcing itself sets it, and every one of their runs comes back to the operating point. The CI form runs the same rows at its three corners, and its ``gate_hold_removed`` fault, which takes both gates' hold switches off, must fail ``absent_through``: without them the supply ramp alone carries 3.7 to 5.6 mA through both devices with every node started at 0 V.
 
 An earlier form of the hold (not kept) let go as soon as a copy of IREF passed the pull-up, and left E free: at code 16 with IREF 1 us late it peaked at 97 mA (tt, 27 C), 119 mA (ss, 125 C) and 165 mA (ff, -40 C) just after the release, because NBIAS and PCASD were still rising (NBIAS's 2.5 uA master charges the drivers' tails, about 2 us), the drivers' push mirrors were not yet working, and E sat 0.24 V under VREF. Holding E at VREF, taking the detector from NBIAS and delaying the release brought the peak down to the end value.
+
+Sense regulators
+----------------
+
+``benches/linamp/regulator.py`` kicks each sense regulator at its pass gate (AP on the PMOS side, AN on the NMOS side) with 0.2 uA for 2 ns at OUT 0.5, 1.65 and 2.8 V and zero OUT current, under the trapezoidal rule, which does not damp a ring as the Gear method of the other benches does. The row ``sense_ring_p`` or ``sense_ring_n`` fails when the ring from 1.5 to 2 us is more than 1 % of that in the 0.5 us from the kick. Beside it the bench prints the loop's phase margin and unity-gain frequency from a Tian probe at the same gate, with every other loop closed, wherever the loop gain reaches 1.
+
+The PMOS-side regulator has no dominant pole. AP, loaded only by the gate of a pass device whose source follows it, and the sense cascode's node at 20 uA put two poles near its unity gain. In the CI form (``signoff sim signoff/linamp.toml regulator --schematic --corner tt,ss,ff``, 2026-12-22) its margin is 0.25 and -0.23 deg at ff, -40 C, 1.65 and 2.8 V, at 85 and 86 MHz, where the ring still stands at 0.20 and 3.09 times its first swing after 1.5 us, and 1.1 to 3.8 deg at tt, 27 C and ss, 125 C, where it dies away. The NMOS-side regulator keeps 27.2 deg or more and its ring dies away.
 
 Plots
 -----

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from timpa import spice
+from timpa import spice, working
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/linamp/linamp.spice"
@@ -61,36 +61,6 @@ POINT = {"op_ma": 2.0, "out_v": 1.651, "inp_v": 1.65}
 TRANSIENT = {"end_ma": 2.2, "peak_ma": 3.0, "release_us": 16.5}
 
 
-# the working state
-
-def test_the_reference_is_100_times_the_dac():
-    assert startup.reference_ma(0) == pytest.approx(1.0)
-    assert startup.reference_ma(16) == pytest.approx(2.0667, rel=1e-4)
-    assert startup.reference_ma(31) == pytest.approx(3.0667, rel=1e-4)
-
-
-@pytest.mark.parametrize("op_ma", [1.034, 3.999])
-def test_a_current_inside_the_window_is_the_working_state(op_ma):
-    startup.working_state(op_ma, 1.65, 1.65, 16)
-
-
-@pytest.mark.parametrize("op_ma", [1.032, 4.0, 48.0, -0.9])
-def test_a_current_just_outside_the_window_is_not(op_ma):
-    with pytest.raises(startup.StartupError, match="not the working state"):
-        startup.working_state(op_ma, 1.65, 1.65, 16)
-
-
-@pytest.mark.parametrize("out_v", [1.65 + 0.0649, 1.65 - 0.0649])
-def test_out_just_inside_65_mv_either_way_is_the_working_state(out_v):
-    startup.working_state(2.0, out_v, 1.65, 16)
-
-
-@pytest.mark.parametrize("out_v", [1.65 + 0.0651, 1.65 - 0.0651])
-def test_out_just_past_65_mv_either_way_is_not(out_v):
-    with pytest.raises(startup.StartupError, match="OUT sits"):
-        startup.working_state(2.0, out_v, 1.65, 16)
-
-
 # the script's figures
 
 def test_the_end_is_held_against_the_operating_point(tmp_path):
@@ -138,7 +108,7 @@ def test_at_27_c_one_start_is_tried(tmp_path):
 
 def test_a_wrong_state_voids_the_run(tmp_path):
     runs = Runs(dict(POINT, op_ma=6.9, out_v=2.10), dict(TRANSIENT))
-    with pytest.raises(startup.StartupError, match="not the working state"):
+    with pytest.raises(working.StateError, match="not the working state"):
         startup.figures(environment(tmp_path), runs)
 
 
@@ -196,7 +166,7 @@ def test_the_operating_point_agrees_with_100_times_the_dac_at_mid_code(tmp_path,
     (tmp_path / "header.spice").write_text(spice.header("tt", 27) + "\n")
     point = spice.run(spice.command_deck(startup.OPERATING_POINT, settings, schematic), tmp_path / "op",
                       ["op_ma", "out_v", "inp_v"])
-    assert point["op_ma"] == pytest.approx(startup.reference_ma(16), rel=0.02)
+    assert point["op_ma"] == pytest.approx(working.reference_ma(16), rel=0.02)
 
 
 def test_a_start_with_iref_late_lets_go_once_and_ends_at_the_operating_point(tmp_path, schematic):

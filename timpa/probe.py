@@ -66,12 +66,27 @@ TOP = "linamp"
 DRIVERS = ("XDRVP", "XDRVN")
 # the copies that the integrating stage drives
 INTEGRATED = ("XMXPR", "XMXNR")
+SENSE = "linamp_sense"
+# each sense regulator's pass gate, and the pair and load that drive it
+PASS_GATES = {"p": ("AP", ("XPAIRP", "XMLP2")), "n": ("AN", ("XPAIRN", "XMLN2"))}
 
 
 def minor_tian(text):
     """linamp with every gate on Q moved to QI and a Tian probe between XOVER's Q diode and QI."""
     text = split_net(text, XOVER, "Q", INJECTION, "QI")
     return insert(text, XOVER, ["Vminor QI Q dc 0 ac 0", "Iminor 0 Q dc 0 ac 0"])
+
+
+def sense_tian(text, side):
+    """linamp with a Tian probe between one sense regulator's amplifier, on REG, and its pass gate.
+
+    The pass gate keeps its net (AP or AN), and the pair and the load that drive it move to REG.
+    """
+    if side not in PASS_GATES:
+        raise ProbeError(f"no sense regulator on side {side!r} (p or n)")
+    gate, drivers = PASS_GATES[side]
+    text = split_net(text, SENSE, gate, drivers, "REG")
+    return insert(text, SENSE, [f"Vsense {gate} REG dc 0 ac 0", "Isense 0 REG dc 0 ac 0"])
 
 
 def driver_inputs(text):

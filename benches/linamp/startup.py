@@ -1,10 +1,9 @@
 """Runs the linamp start-up transient and the operating point that its end is held against."""
 import os
-import re
 import sys
 from pathlib import Path
 
-from timpa import spice
+from timpa import spice, working
 
 HERE = Path(__file__).parent
 TRANSIENT = HERE / "startup.sp"
@@ -14,32 +13,9 @@ STARTS = (1, 2, 3, 4, 5, 6)
 THROUGH_HOLD = (1, 2, 3, 4)
 CODES = range(32)
 
-# the working state at zero output current: the through-current at least half of 100 times the DAC's
-# reference and under 100 times XOVER's clip of 40 uA, and OUT within 65 mV of INP (row 3's 50 mV and
-# row 6's 15 mV)
-CLIP_MA = 4.0
-OUT_MV = 65.0
-FALLBACK = re.compile(r"transient op started", re.IGNORECASE)
-
 
 class StartupError(Exception):
     pass
-
-
-def reference_ma(code):
-    """100 times the DAC's reference, 10 uA + code x 10/15 uA, in mA."""
-    return 100 * (10 + code * 10 / 15) / 1000
-
-
-def working_state(op_ma, out_v, inp_v, code):
-    """Raises StartupError unless the operating point is the working state of the code."""
-    least = reference_ma(code) / 2
-    if not least <= op_ma < CLIP_MA:
-        raise StartupError(f"the operating point's through-current of {op_ma:.4g} mA is outside {least:.4g} to "
-                           f"{CLIP_MA:g} mA, so it is not the working state at code {code}")
-    if abs(out_v - inp_v) * 1000 > OUT_MV:
-        raise StartupError(f"OUT sits {1000 * (out_v - inp_v):.1f} mV from INP at the operating point, more than "
-                           f"{OUT_MV:g} mV, so it is not the working state")
 
 
 def parameter(environment, name, allowed):
@@ -87,14 +63,14 @@ def figures(environment, run=spice.run):
         except spice.SpiceError as error:
             tried.append(f"from {first:g} C: {error}")
             continue
-        if FALLBACK.search((sweep / "run.log").read_text()):
+        if working.fell_back((sweep / "run.log").read_text()):
             tried.append(f"from {first:g} C: ngspice's transient fallback, which is no DC solution")
             continue
         point = found
         break
     if point is None:
         raise StartupError(f"no operating point ({'; '.join(tried)})")
-    working_state(point["op_ma"], point["out_v"], point["inp_v"], code)
+    working.check(point["op_ma"], point["out_v"], point["inp_v"], code)
 
     names = ["end_ma", "peak_ma", "release_us"]
     transient = run(spice.command_deck(TRANSIENT, settings, netlist), folder / "startup", names)
@@ -112,7 +88,7 @@ def figures(environment, run=spice.run):
 def main(environment=os.environ):
     try:
         found = figures(environment)
-    except (OSError, spice.SpiceError, StartupError) as error:
+    except (OSError, spice.SpiceError, StartupError, working.StateError) as error:
         sys.exit(f"startup.py: {error}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

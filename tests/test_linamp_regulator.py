@@ -1,0 +1,191 @@
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from timpa import probe, spice, working
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "benches/linamp/regulator.py"
+
+SENSE = """.subckt linamp_sense VDD VSS XP SDP SXP XN SDN SXN NBIAS PBIAS GSP GSN
+XPAIRP LP AP XP SXP TRP VSS la_reg_npair
+XMLP1 LP LP VDD VDD la_reg_pload
+XMLP2 AP LP VDD VDD la_reg_pload
+XMPASSP GSP AP SDP SDP la_pass_p
+XPAIRN LN AN LX LS TRN VSS la_reg_npair
+XMLN2 AN LN VDD VDD la_reg_pload
+XMPASSN GSN AN SDN VSS la_pass_n
+.ends linamp_sense
+"""
+
+
+def load(path, name):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+regulator = load(SCRIPT, "linamp_regulator")
+
+
+def environment(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header("tt", 27) + "\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(SENSE)
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path / "run")}
+
+
+POINT = {"ip_ma": 2.0, "iout_ma": 0.01, "out_v": 1.651, "inp_v": 1.65}
+FIGURES = {"gain": 42.0, "peak": 42.0, "dc_deg": -1e-5, "early_mv": 0.75, "late_mv": 2e-8, "ring_ratio": 2.7e-8}
+CROSSING = "ugf_mhz = 15.8\npm_deg = 68.7\n"
+
+
+class Runs:
+    """A stand-in for spice.run that answers each deck in turn and writes the log that each would leave."""
+
+    def __init__(self, *answers):
+        self.answers = list(answers)
+        self.decks = []
+
+    def __call__(self, deck, folder, names):
+        self.decks.append(deck)
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        answer = dict(self.answers.pop(0))
+        log = answer.pop("log", "Note: Dynamic gmin stepping completed\n")
+        (folder / "run.log").write_text(log)
+        missing = [name for name in names if name not in answer]
+        if missing:
+            raise spice.SpiceError(f"ngspice printed no {', '.join(missing)}")
+        return answer
+
+
+def answer(log=CROSSING, **changed):
+    return {**POINT, **FIGURES, "log": "Note: Dynamic gmin stepping completed\n" + log, **changed}
+
+
+# the probe
+
+def test_the_probe_moves_the_pair_and_load_to_reg_and_leaves_the_pass_gate():
+    text = probe.sense_tian(SENSE, "p")
+    assert "XPAIRP LP REG XP SXP TRP VSS la_reg_npair" in text
+    assert "XMLP2 REG LP VDD VDD la_reg_pload" in text
+    assert "XMPASSP GSP AP SDP SDP la_pass_p" in text
+    assert "Vsense AP REG dc 0 ac 0" in text
+    assert "Isense 0 REG dc 0 ac 0" in text
+    assert "XPAIRN LN AN LX LS TRN VSS la_reg_npair" in text
+
+
+def test_the_nmos_side_probe_leaves_the_pmos_side_alone():
+    text = probe.sense_tian(SENSE, "n")
+    assert "XPAIRN LN REG LX LS TRN VSS la_reg_npair" in text
+    assert "XMLN2 REG LN VDD VDD la_reg_pload" in text
+    assert "Vsense AN REG dc 0 ac 0" in text
+    assert "XPAIRP LP AP XP SXP TRP VSS la_reg_npair" in text
+
+
+def test_an_unknown_side_fails():
+    with pytest.raises(probe.ProbeError, match="side 'x'"):
+        probe.sense_tian(SENSE, "x")
+
+
+def test_a_netlist_without_the_sense_block_fails():
+    with pytest.raises(probe.ProbeError, match="no subcircuit linamp_sense"):
+        probe.sense_tian(".subckt other A\n.ends other\n", "p")
+
+
+# the script's figures
+
+def test_both_sides_are_named_with_the_side_before_the_unit(tmp_path):
+    runs = Runs(answer(), answer(CROSSING.replace("68.7", "30.1"), ring_ratio=3e-8))
+    found = regulator.figures(environment(tmp_path), runs)
+    assert found["ring_p"] == 2.7e-8
+    assert found["ring_n"] == 3e-8
+    assert found["pm_p_deg"] == 68.7
+    assert found["pm_n_deg"] == 30.1
+    assert found["ugf_p_mhz"] == 15.8
+    assert "Vsense AP REG" in (tmp_path / "run/probed_p.spice").read_text()
+    assert "Vsense AN REG" in (tmp_path / "run/probed_n.spice").read_text()
+
+
+def test_a_loop_that_never_reaches_1_prints_no_margin(tmp_path):
+    runs = Runs(answer(), answer("", gain=0.62, peak=0.62))
+    found = regulator.figures(environment(tmp_path), runs)
+    assert found["gain_n"] == 0.62
+    assert "pm_n_deg" not in found
+    assert "ugf_n_mhz" not in found
+
+
+def test_a_loop_that_reaches_1_must_print_its_margin(tmp_path):
+    runs = Runs(answer("ugf_mhz = 15.8\n", gain=0.94, peak=1.5))
+    with pytest.raises(spice.SpiceError, match="pm_deg"):
+        regulator.figures(environment(tmp_path), runs)
+
+
+def test_a_garbled_margin_fails(tmp_path):
+    runs = Runs(answer("ugf_mhz = 15.8\npm_deg = nan\n"))
+    with pytest.raises(spice.SpiceError, match="pm_deg"):
+        regulator.figures(environment(tmp_path), runs)
+
+
+def test_a_missing_ring_fails(tmp_path):
+    broken = answer()
+    del broken["ring_ratio"]
+    with pytest.raises(spice.SpiceError, match="ring_ratio"):
+        regulator.figures(environment(tmp_path), Runs(broken))
+
+
+def test_a_point_from_the_transient_fallback_is_refused(tmp_path):
+    runs = Runs(answer(log="Note: Transient op started\n" + CROSSING))
+    with pytest.raises(working.StateError, match="transient fallback"):
+        regulator.figures(environment(tmp_path), runs)
+
+
+def test_positive_feedback_at_1_hz_fails(tmp_path):
+    runs = Runs(answer(dc_deg=179.0))
+    with pytest.raises(working.StateError, match="positive"):
+        regulator.figures(environment(tmp_path), runs)
+
+
+# the through-current is the smaller of the main PMOS current and the main NMOS current (the PMOS current less
+# the OUT pin current), taken either way round
+
+@pytest.mark.parametrize("ip_ma, iout_ma", [(4.5, 2.5), (2.0, -2.5)])
+def test_the_smaller_current_in_the_window_is_the_working_state(tmp_path, ip_ma, iout_ma):
+    runs = Runs(answer(ip_ma=ip_ma, iout_ma=iout_ma), answer(ip_ma=ip_ma, iout_ma=iout_ma))
+    regulator.figures(environment(tmp_path), runs)
+
+
+@pytest.mark.parametrize("ip_ma, iout_ma", [(2.0, 1.5), (0.5, -1.5)])
+def test_the_smaller_current_under_the_window_is_not(tmp_path, ip_ma, iout_ma):
+    runs = Runs(answer(ip_ma=ip_ma, iout_ma=iout_ma))
+    with pytest.raises(working.StateError, match="not the working state"):
+        regulator.figures(environment(tmp_path), runs)
+
+
+def test_out_far_from_inp_is_not_the_working_state(tmp_path):
+    runs = Runs(answer(out_v=1.75))
+    with pytest.raises(working.StateError, match="OUT sits"):
+        regulator.figures(environment(tmp_path), runs)
+
+
+def test_a_missing_environment_fails():
+    clean = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=clean, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_NETLIST" in done.stderr
+
+
+def test_a_netlist_without_the_amplifier_fails(tmp_path):
+    env = environment(tmp_path)
+    Path(env["SIGNOFF_NETLIST"]).write_text("* no circuit\n")
+    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env={**os.environ, **env},
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "regulator.py: no subcircuit linamp_sense" in done.stderr
