@@ -98,7 +98,7 @@ A second reading of the plan and the specification raised the cases below. Nothi
    * - 2
      - An amplifier whose minor loop or sense regulator oscillates at zero output current still converges in DC, still prints a bandwidth and a margin from AC about that point, and the only transient row crosses the idle region in about 13 ns. No row holds the minor loop's 45 deg.
      - An extracted transient bench steps the command slightly at each row 2 condition, with vout and iout held, and fails when the ringing does not die away. The minor-loop margin on the schematic is held at 45 deg or more.
-     - The project rows ``settle_ringing`` (``benches/linamp/settle.sp``, a 10 mV step at INP at every row 2 condition, failing a second overshoot of half the first or more), ``minor_phase_margin`` and ``minor_gain`` (``benches/linamp/minor.py``, a Tian probe in the minor loop) in ``signoff/linamp.toml`` and ``signoff/linamp_full.toml``, held on the schematic. The ``minor_injection_8x`` fault of ``signoff/linamp.toml`` raises the minor loop's injection eight times, which sets it ringing at every output point (a second overshoot of 0.63 to 11.1 times the first), and must fail ``settle_ringing``. The extracted form of both rows waits for the layout (``linamp:spec:*`` in ``signoff/pending``).
+     - The project rows ``settle_ringing`` (``benches/linamp/settle.sp``, a 10 mV step at INP at every row 2 condition, failing a second overshoot of half the first or more), ``minor_phase_margin`` and ``minor_gain`` (``benches/linamp/minor.py``, a Tian probe in the minor loop) in ``signoff/linamp.toml`` and ``signoff/linamp_full.toml``, held on the schematic. The ``minor_injection_8x`` fault of ``signoff/linamp.toml`` raises the minor loop's injection eight times, which sets it ringing at every output point (a second overshoot of 0.63 to 11.1 times the first), and must fail ``settle_ringing``. The sense regulators have rows of their own, ``sense_ring_p`` and ``sense_ring_n`` (``benches/linamp/regulator.py``, a kick at each pass gate under the trapezoidal rule at 0.5, 1.65 and 2.8 V, failing a ring that has not died to 1 % of its first swing), and the ``sense_regulator_pole_removed`` fault, which takes the PMOS side's capacitor off and must fail ``sense_ring_p``. The settle row does not see them, because it watches OUT under the Gear method. The extracted form of these rows waits for the layout (``linamp:spec:*`` in ``signoff/pending``).
    * - 3
      - Each pass of the pattern test reads a word only in the cycle after its write, so a decoder glitch that overwrites another word, or a 16-word file that ignores the top address bit on both ports, still passes.
      - After each pass every word is read back with WE low while WADDR and WDATA change, one pass writes the words out of address order, and the Verilog model runs the same pattern.

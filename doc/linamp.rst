@@ -86,7 +86,7 @@ Each block is a subcircuit of its own (``linamp_bias`` and so on), so the netlis
      - 1.96 mA from VDDP
      - crossover only
    * - SENSE
-     - one regulator per side holding SX at X, and the receiving diodes
+     - one regulator per side holding SX at X, the PMOS side's with a 0.5 pF capacitor on its pass gate, and the receiving diodes
      - 37 uA
      - 0.15 mA
    * - XOVER
@@ -122,6 +122,8 @@ BIAS also holds the bias detector, which sends HOLD (and its complement HOLDB) t
 Each gate has a hold switch beside its driver: a PMOS of 40 um by 0.5 um from PG to VDDP, gated by HOLDB, and an NMOS of 20 um by 0.6 um from NG to VSS, gated by HOLD. They are sized to hold the gates against the mirrors' full current at part bias, and off, with the whole supply across them, they leak at most 0.64 nA at ss, 125 C (the hold bench), under a millionth of the least crossover current. While HOLD is asserted an NMOS of 1 um by 0.6 um in the error amplifier also ties E to VREF, so that both drivers stand balanced when the gates are let go.
 
 **SENSE.** On the PMOS side an NMOS pair compares X with SX and drives a PMOS pass device (80 um by 0.5 um, well on SD) between SD and the receiving NMOS diode (80 um by 1 um), whose gate line GSP carries the copies. On the NMOS side X runs from about 0.5 to 2.25 V, and the NMOS pass device between SD and the receiving PMOS diode (160 um by 1 um, gate line GSN) needs its gate at SD plus a body-affected VGS, about 3.1 V at the top of that range. A PMOS-input stage cannot reach that, so X and SX are first shifted up by matched PMOS source followers (well on source) into an NMOS pair with a PMOS load. At tt, 27 C and 1.65 V both regulators hold SX within 15 mV of X.
+
+The PMOS-side pair's output AP carries a MIM capacitor of 0.5 pF to VDD, one unit of 18.2 um in a ring of dummy units, which is that regulator's dominant pole. The pass device's source follows AP, so its gate loads AP very little, and without the capacitor AP, the load mirror's node LP and the sense cascode's node at 20 uA put their poles near the loop's unity gain, with no margin left at -40 C. The NMOS side's pass gate AN carries no capacitor (see "Sense regulators").
 
 **XOVER.** A copy of each sensed current passes through a clip device in series with a diode. The clip device's gate comes from a replica stack at 40 uA, so each copy follows its sensed current up to about 40 uA and no further. With a and b the clipped PMOS and NMOS currents, a copy of a into node M meets a copy of b out of it, and the excess of a over b flows in diode D1. Node Q takes a, gives back that excess and the DAC reference, and takes a 20 uA bias, so its diode carries 20 uA + min(a, b) - Iref. Copies of that diode at 1:2 draw from DRVP's push input and DRVN's pull input, and two copies driven by the integrating stage below draw from the other two inputs. When min(a, b) exceeds the reference, PG rises and NG falls, and both output currents drop. The gain from the sensed main current into each gate is 0.5 x 3 / 100 = 0.015.
 
@@ -166,7 +168,7 @@ The reasons below come from sizing runs of the loop bench on earlier netlists at
 Simulation
 ----------
 
-The benches in ``benches/linamp/`` are plain ngspice decks run by ``signoff run signoff/linamp.toml`` (CI form: tt 27 C, ss 125 C and ff -40 C, and 10 samples at tt) and ``signoff/linamp_full.toml`` (every corner at -40, 27 and 125 C, 30 samples). Both include ``signoff/linamp.common.toml``, which lists the cell and the benches and sets Gear integration for every simulation. The start-up, IREF-absent, hold and regulator decks run without a shunt ("Start-up" and "Sense regulators"), and every other deck sets ``rshunt=1e8`` itself: with the shunt the operating point converges from gmin or source stepping at most conditions, where without it some did not. The 100 Mohm shunt on every node draws 10 nA per volt, against the design's smallest currents: 0.04 % of the DAC's 20.7 uA at mid code on its 0.75 V output node, 0.5 % of the 2.5 uA tail of XOVER's integrating stage at the 1.3 V of its load diode, and the DC gain of that stage, which the shunt on I sets ("Circuits"). ``method=gear`` is for the rest. With the integrating stage in XOVER, gmin and source stepping fail at some -40 C conditions, and ngspice's transient fallback under the trapezoidal rule either stopped on a time step too small at IREF or returned a state still moving (OUT at 2.35 V for 2.8 V). Under Gear integration the fallback at ff, -40 C, 2.8 V, zero current returns the operating point that gmin stepping finds when given ``.nodeset`` values for I and its load diode, 3.5739 mA of VDD current in both (2026-12-21). Every bench carries such a ``.nodeset`` as a start, and the transient benches run under the same method. The fallback is not always right: at tt, -40 C, code 0, one sample's 20 us from zero ended with OUT at 2.24 V and I wound down to 0.36 V, a crossover current of -0.90 mA, so the reach bench reaches such a code again by DC sweeps. In the full form the fallback still serves the loop, drive, quiescent, offset and flagdc benches at some -40 C conditions, mostly at 2.8 V, and signoff notes it. With the hold-off in place the CI form of 2026-12-22 took seven operating points from it: drive, quiescent and offset at ff, -40 C, 2.8 V, flagdc there and at 1.65 V, flagdc in one sample at tt, and the minor bench at ff, -40 C, 2.8 V, -100 mA (a command, whose log signoff does not read), where on the clean-clone run of db15817, before the hold-off, only flagdc at ff, 2.8 V and one sample each of flagdc and reach did. Adding ``.nodeset`` values for the stack path's and the soft start's nodes made the quiescent bench fall back at ff, 1.65 V as well, so they were not kept. The trim-reach bench lost 3 of the full form's 270 runs at -40 C: at tt, samples 7, 12 and 18 found no operating point at code 0 or code 31 by any method, and in a copy of sample 12 a 20 us transient from zero (what the fallback runs) ended in a limit cycle of OUT between 1.33 and 2.25 V at about 5 MHz until its time step collapsed at 49 us. The DC benches' switching-stage source follows OUT, which cancels the 20 ohm load in a transient and leaves the loop driving 50 pF alone; with the source constant, as in the transient benches, the same hard start settled in 29 of 30 samples at tt, -40 C, code 0, and the thirtieth stopped on a time step too small at 0.2 us. The same row run again with the hold's ``.nodeset`` values left out (``signoff sim signoff/linamp_full.toml reach --schematic --corner tt,ss,ff --samples 30 --at temp=-40,27,125``) lost 3 other runs, samples 12 and 28 at tt and 25 at ss, both at -40 C, so the values are not the cause. The 267 runs that converged lie at least 10.2 code steps inside the trim's range. Those figures were held only against the same bench at the neighbouring output voltages (at tt, -40 C the VDD current is 3.510 mA at 2.8 V and 3.518 mA at 1.65 V, the offset 0.69 and 0.60 mV), not against a converged operating point.
+The benches in ``benches/linamp/`` are plain ngspice decks run by ``signoff run signoff/linamp.toml`` (CI form: tt 27 C, ss 125 C and ff -40 C, and 10 samples at tt) and ``signoff/linamp_full.toml`` (every corner at -40, 27 and 125 C, 30 samples). Both include ``signoff/linamp.common.toml``, which lists the cell and the benches and sets Gear integration for every simulation. The start-up, IREF-absent, hold and regulator decks run without a shunt ("Start-up" and "Sense regulators"), and every other deck sets ``rshunt=1e8`` itself: with the shunt the operating point converges from gmin or source stepping at most conditions, where without it some did not. The 100 Mohm shunt on every node draws 10 nA per volt, against the design's smallest currents: 0.04 % of the DAC's 20.7 uA at mid code on its 0.75 V output node, 0.5 % of the 2.5 uA tail of XOVER's integrating stage at the 1.3 V of its load diode, and the DC gain of that stage, which the shunt on I sets ("Circuits"). ``method=gear`` is for the rest. With the integrating stage in XOVER, gmin and source stepping fail at some -40 C conditions, and ngspice's transient fallback under the trapezoidal rule either stopped on a time step too small at IREF or returned a state still moving (OUT at 2.35 V for 2.8 V). Under Gear integration the fallback at ff, -40 C, 2.8 V, zero current returns the operating point that gmin stepping finds when given ``.nodeset`` values for I and its load diode, 3.5739 mA of VDD current in both (2026-12-21). Every bench carries such a ``.nodeset`` as a start, and the transient benches run under the same method. The fallback is not always right: at tt, -40 C, code 0, one sample's 20 us from zero ended with OUT at 2.24 V and I wound down to 0.36 V, a crossover current of -0.90 mA, so the reach bench reaches such a code again by DC sweeps. In the full form the fallback still serves the loop, drive, quiescent, offset and flagdc benches at some -40 C conditions, mostly at 2.8 V, and signoff notes it. With the hold-off in place the CI form of 2026-12-22 took seven operating points from it: drive, quiescent and offset at ff, -40 C, 2.8 V, flagdc there and at 1.65 V, flagdc in one sample at tt, and the minor bench at ff, -40 C, 2.8 V, -100 mA (a command, whose log signoff does not read), where on the clean-clone run of db15817, before the hold-off, only flagdc at ff, 2.8 V and one sample each of flagdc and reach did. Adding ``.nodeset`` values for the stack path's and the soft start's nodes made the quiescent bench fall back at ff, 1.65 V as well, so they were not kept. The trim-reach bench lost 1 of the full form's 270 runs, sample 15 at ss, -40 C, which found no operating point at code 0 or code 31 by any method. Which runs are lost moves with any change to the netlist: on the netlist before the PMOS sense regulator's capacitor they were samples 7, 12 and 18 at tt, -40 C, and in a copy of sample 12 there a 20 us transient from zero (what the fallback runs) ended in a limit cycle of OUT between 1.33 and 2.25 V at about 5 MHz until its time step collapsed at 49 us. The DC benches' switching-stage source follows OUT, which cancels the 20 ohm load in a transient and leaves the loop driving 50 pF alone. The 269 runs that converged lie at least 10.8 code steps inside the trim's range. Those figures were held only against the same bench at the neighbouring output voltages (at tt, -40 C the VDD current is 3.510 mA at 2.8 V and 3.518 mA at 1.65 V, the offset 0.69 and 0.60 mV), not against a converged operating point.
 
 The switching-stage source takes two forms. In the DC benches it is a behavioural current of V(OUT)/20 ohm less the voltage of a source that holds iout, so the OUT pin current is exactly iout and source stepping ramps it with the supplies. It stops following OUT outside 0.1 V to VDD - 0.1 V, because a source that follows OUT everywhere leaves OUT with no DC conductance at the first Newton step, which threw OUT to megavolts at -40 C. In the AC and transient benches it is a constant current (vout/20 less iout, or the load's mean of 82.5 mA in the flag and slew benches), so the 20 ohm load is seen alone and no large capacitor stands in the circuit. The OUT pin current then differs from iout by the offset over 20 ohm, some 0.05 mA. Every bench sets ``optran 1 1 1 10n 20u 0``, a transient operating point in 10 ns steps over 20 us when gmin and source stepping fail, because the default 100 ns steps failed at -40 C, 2.8 V and -100 mA. signoff notes that some loop and flagdc runs of the full form converged only that way.
 
@@ -263,14 +265,14 @@ The switching-stage source takes two forms. In the DC benches it is a behavioura
      - ``ring_p``, ``ring_n``, ``pm_p_deg``, ``pm_n_deg``, ``ugf_p_mhz``, ``ugf_n_mhz``, ``gain_p``, ``gain_n``
      - ``regulator.py``: for each side a Tian probe at the sense regulator's pass gate, with every other loop closed, then a kick of 0.2 uA for 2 ns into that gate under the trapezoidal rule, 2 us in steps of at most 0.1 ns; the ring is the gate's peak-to-peak swing from 1.5 to 2 us over that in the 0.5 us from the kick (see "Sense regulators")
      - 9
-     - 14.6
+     - 14.3
 
-The core-minutes are single-thread ngspice times of one run at each of the CI corners, taken from the decks of the CI-form run of 2026-12-21 on the schematic, times the runs of that form. Those of the startup, absent and hold benches are the summed run times of the CI-form run of 2026-12-22, with eight runs at a time on eight cores. That of the regulator bench is the summed run time of its nine CI-form runs (``signoff sim signoff/linamp.toml regulator --schematic --corner tt,ss,ff``, 2026-12-22), nine at a time on eight cores. The reach bench's cost is a single run's time at tt, 11 s, times the ten samples. The sweep is there because at tt, -40 C a cold operating point at code 0 fell to ngspice's transient fallback in one sample and returned a state still settling (a crossover current of -0.90 mA), where the sweep reaches 0.88 mA; that run takes 6 min. Sweeping every code from 16 instead failed outright in three of the full form's 270 runs. The CI form also runs five faults, each a deliberate-test-bug patch applied to a copy. ``gate_hold_removed`` takes both gates' hold switches off and must fail ``absent_through`` ("Start-up"). ``integrator_disconnected`` puts the copies on DRVP's pull and DRVN's push inputs back on QR at the size of the copies on Q, as before the integrating stage, and must fail ``trim_reach``. ``minor_injection_8x`` raises the minor loop's injection eight times, which sets it ringing at every output point, and must fail the settle row (it repeats the settle bench's 27 runs). Before the integrating stage the fault raised the injection sixteen times; with the stage in place that netlist had no operating point at ff, -40 C, 1.65 V, -100 mA, which voids the row instead of failing it, while at eight times every one of the 27 runs gives a ratio of 0.63 or more (11.1 at tt, 2.8 V, -100 mA). ``flag_inputs_swapped_threshold`` and ``flag_inputs_swapped_duty`` swap the FLAG comparator's inputs and must fail the flag threshold and the flag duty row. The settle bench's 5 % threshold keeps a ring that is damped within a few cycles from reading as ringing: at tt, 27 C, 0.5 V and zero current, on the netlist with 2 um receiving diodes, the step left a 1.8 % and a 1.0 % peak about a 7.7 % dip, which a 1 % threshold read as a ratio of 0.55.
+The core-minutes are single-thread ngspice times of one run at each of the CI corners, taken from the decks of the CI-form run of 2026-12-21 on the schematic, times the runs of that form. Those of the startup, absent and hold benches are the summed run times of the CI-form run of 2026-12-22, with eight runs at a time on eight cores. That of the regulator bench is the summed run time of its nine runs in the CI-form run of 2026-12-22, beside the other benches on eight cores. The reach bench's cost is a single run's time at tt, 11 s, times the ten samples. The sweep is there because at tt, -40 C a cold operating point at code 0 fell to ngspice's transient fallback in one sample and returned a state still settling (a crossover current of -0.90 mA), where the sweep reaches 0.88 mA; that run takes 6 min. Sweeping every code from 16 instead failed outright in three of the full form's 270 runs. The CI form also runs six faults, each a deliberate-test-bug patch applied to a copy. ``sense_regulator_pole_removed`` takes the capacitor off AP and must fail ``sense_ring_p`` ("Sense regulators"). ``gate_hold_removed`` takes both gates' hold switches off and must fail ``absent_through`` ("Start-up"). ``integrator_disconnected`` puts the copies on DRVP's pull and DRVN's push inputs back on QR at the size of the copies on Q, as before the integrating stage, and must fail ``trim_reach``. ``minor_injection_8x`` raises the minor loop's injection eight times, which sets it ringing at every output point, and must fail the settle row (it repeats the settle bench's 27 runs). Before the integrating stage the fault raised the injection sixteen times; with the stage in place that netlist had no operating point at ff, -40 C, 1.65 V, -100 mA, which voids the row instead of failing it, while at eight times every one of the 27 runs gives a ratio of 0.63 or more (11.1 at tt, 2.8 V, -100 mA). ``flag_inputs_swapped_threshold`` and ``flag_inputs_swapped_duty`` swap the FLAG comparator's inputs and must fail the flag threshold and the flag duty row. The settle bench's 5 % threshold keeps a ring that is damped within a few cycles from reading as ringing: at tt, 27 C, 0.5 V and zero current, on the netlist with 2 um receiving diodes, the step left a 1.8 % and a 1.0 % peak about a 7.7 % dip, which a 1 % threshold read as a ratio of 0.55.
 
 Results
 -------
 
-The full form was run on the schematic with ``signoff run signoff/linamp_full.toml`` on 2026-12-22 (38 min on 8 cores), on the netlist with the hold-off. Its trim-reach row lost 3 of its 270 runs, samples 7, 12 and 18 at tt, -40 C, whose operating point at code 0 or code 31 neither gmin nor source stepping found, and whose transient fallback stopped on a time step too small, so the row stands unmet in ``signoff/pending`` ("Simulation"). Each cell gives the worst figure over the row's conditions at that process corner and its three temperatures. Rows with samples are taken at tt, 27 C, over 30 samples, except the trim's reach, which is taken over 30 samples at each corner and temperature. The CI form of the same day gave the same worst figures wherever its conditions hold them.
+The full form was run on the schematic with ``signoff run signoff/linamp_full.toml`` on 2026-12-23 (45 min on 8 cores), on the netlist with the PMOS sense regulator's capacitor. Its trim-reach row lost 1 of its 270 runs, sample 15 at ss, -40 C, whose operating point at code 0 or code 31 neither gmin nor source stepping found, and whose transient fallback stopped on a time step too small, so the row stands unmet in ``signoff/pending`` ("Simulation"). In the same run the start-up script found no operating point at ss, -40 C, code 16, from a degree under the corner or from 27 C, which voided 6 of the 162 start-up runs. The script now also starts a degree over the corner, and the start-up rows below come from ``signoff sim signoff/linamp_full.toml startup --schematic --corner tt,ss,ff`` of the same day, in which all 162 runs hold. Each cell gives the worst figure over the row's conditions at that process corner and its three temperatures. Rows with samples are taken at tt, 27 C, over 30 samples, except the trim's reach, which is taken over 30 samples at each corner and temperature. The CI form of 2026-12-22 on the same netlist gave the same worst figures wherever its conditions hold them.
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +290,7 @@ The full form was run on the schematic with ``signoff run signoff/linamp_full.to
      - 14.7 MHz (125 C, 0.5 V, +100 mA)
    * - 1, 30 samples
      - >= 10 MHz
-     - 35.9 MHz
+     - 35.4 MHz
      -
      -
    * - 2, phase margin
@@ -298,7 +300,7 @@ The full form was run on the schematic with ``signoff run signoff/linamp_full.to
      - 55.9 deg (-40 C, 1.65 V, 0 mA)
    * - 2, 30 samples
      - >= 45 deg
-     - 62.5 deg
+     - 62.3 deg
      -
      -
    * - 3, source and sink
@@ -313,7 +315,7 @@ The full form was run on the schematic with ``signoff run signoff/linamp_full.to
      - 3.61 mA
    * - 5, 30 samples
      - <= 4 mA
-     - 3.79 mA
+     - 3.78 mA
      -
      -
    * - 6, offset 3 sigma
@@ -338,9 +340,9 @@ The full form was run on the schematic with ``signoff run signoff/linamp_full.to
      -
    * - flag duty
      - <= 2 %
-     - 0.82 %
-     - 0.72 %
-     - 0.84 %
+     - 0.79 %
+     - 0.73 %
+     - 0.85 %
    * - minor-loop phase margin (own row)
      - >= 45 deg
      - 51.0 deg (-40 C, 1.65 V, +100 mA)
@@ -356,21 +358,31 @@ The full form was run on the schematic with ``signoff run signoff/linamp_full.to
      - 0.29 (-40 C, 1.65 V, 0 mA)
      - 0
      - 0.42 (-40 C, 2.8 V, 0 mA)
+   * - sense regulator ring, PMOS side (own row)
+     - <= 0.01
+     - 5.1e-8
+     - 1.2e-7
+     - 7.7e-8
+   * - sense regulator ring, NMOS side (own row)
+     - <= 0.01
+     - 4.9e-8
+     - 6.3e-8
+     - 7.7e-8
    * - trim reach, 30 samples (own row)
      - >= 2 steps
-     - 10.3 (-40 C), 3 of 90 runs void
-     - 10.2 (-40 C)
-     - 10.4 (-40 C)
+     - 11.0 (-40 C)
+     - 10.8 (-40 C), 1 of 90 runs void
+     - 11.0 (-40 C)
    * - start-up end (own row)
      - within 10 %
-     - +0.37 % at most
-     - +0.37 % at most
+     - +0.32 % at most
+     - +0.28 % at most
      - +0.37 % at most
    * - start-up peak (own row)
      - <= 10 mA
      - 4.00 mA (-40 C, code 31)
-     - 4.24 mA (-40 C, code 31)
-     - 3.62 mA (-40 C, code 31)
+     - 4.23 mA (-40 C, code 31)
+     - 3.70 mA (-40 C, code 31)
    * - IREF absent (own row)
      - <= 1 mA
      - 0.23 mA (125 C)
@@ -388,18 +400,18 @@ The full form was run on the schematic with ``signoff run signoff/linamp_full.to
      -
    * - slew (stretch)
      - >= 50 V/us
-     - **7.92 V/us** (125 C)
+     - **7.93 V/us** (125 C)
      - **7.26 V/us** (125 C)
-     - **8.74 V/us** (125 C)
+     - **8.75 V/us** (125 C)
    * - PSRR at 1 MHz (stretch)
      - >= 40 dB
      - **26.5 dB** (125 C, VDD)
      - **25.5 dB** (125 C, VDD)
      - **27.7 dB** (125 C, VDD)
 
-The full form of 2026-12-21, on the netlist before the hold-off, gave the same figures to within 1.1 deg of minor-loop margin (52.1, 53.4 and 50.7 deg there; the stack path's quarter copies add gate capacitance on GSP and GSN), 0.4 deg of row 2 and 0.6 MHz of row 1 under mismatch, except the settle ratio at tt, which was 0 and now reads 0.29 at -40 C, 1.65 V, zero current, where the first overshoot is 17.4 % of the step and the second, 5.0 %, now just passes the bench's 5 % threshold. Its mismatch rows read 5.99 mV for row 6, 3.68 mA for row 5 and 5.2 % of untrimmed spread, against 7.41 mV, 3.79 mA and 6.2 % on the present netlist over the same seeds.
+The full form of 2026-12-21, on the netlist before the hold-off, gave the same figures to within 1.1 deg of minor-loop margin (52.1, 53.4 and 50.7 deg there; the stack path's quarter copies add gate capacitance on GSP and GSN), 0.4 deg of row 2 and 0.6 MHz of row 1 under mismatch, except the settle ratio at tt, which was 0 and now reads 0.29 at -40 C, 1.65 V, zero current, where the first overshoot is 17.4 % of the step and the second, 5.0 %, now just passes the bench's 5 % threshold. Its mismatch rows read 5.99 mV for row 6, 3.68 mA for row 5 and 5.2 % of untrimmed spread, against 7.41 mV, 3.78 mA and 6.2 % on the present netlist over the same seeds.
 
-Row 4 waits for the trim bench, which comes with the calibration. Without mismatch the untrimmed crossover current at code 16 is 1.94, 1.95 and 1.97 mA at 0.5, 1.65 and 2.8 V (``signoff sim signoff/linamp.toml untrimmed --schematic --corner tt --samples 0 --at vout=0.5,1.65,2.8``, 2026-12-21, on the netlist before the hold-off, which does not move the operating point: without the shunt both netlists give 2.047 mA at 1.65 V), against 2.07 mA by design, and every sample at every corner and temperature of the full form whose operating points converged lies at least 10.2 code steps inside the trim's range (see "Crossover error budget"). Every other row of the specification and every row of the design's own holds on the schematic at every corner, temperature and sample. The flag bench's sine needs 14.4 V/us, more than the amplifier slews, so OUT follows INP late near the rails and the OUT pin current is positive for 26 % and 78 % of the period instead of the planned 32 % and 68 %. The flag is held against that current, so its figure stands.
+Row 4 waits for the trim bench, which comes with the calibration. Without mismatch the untrimmed crossover current at code 16 is 1.94, 1.95 and 1.97 mA at 0.5, 1.65 and 2.8 V (``signoff sim signoff/linamp.toml untrimmed --schematic --corner tt --samples 0 --at vout=0.5,1.65,2.8``, 2026-12-21, on the netlist before the hold-off, which does not move the operating point: without the shunt both netlists give 2.047 mA at 1.65 V), against 2.07 mA by design, and every sample at every corner and temperature of the full form whose operating points converged lies at least 10.8 code steps inside the trim's range (see "Crossover error budget"). Every other row of the specification and every row of the design's own holds on the schematic at every corner, temperature and sample. The flag bench's sine needs 14.4 V/us, more than the amplifier slews, so OUT follows INP late near the rails and the OUT pin current is positive for 26 % and 78 % of the period instead of the planned 32 % and 68 %. The flag is held against that current, so its figure stands.
 
 The slew rate is the error amplifier's tail current into Cm1: 25 uA over 3.0 pF is 8.3 V/us, which the bench's 7.2 to 9.0 V/us follow, and in the slew run E sits near VREF while OUT ramps. Reaching 50 V/us with a single class-A tail needs about 150 uA in it or a sixth of Cm1, each of which moves the unity-gain frequency six times. The VDD rejection is the weaker of the two at every corner (VDDP gives 64 to 76 dB).
 
@@ -621,7 +633,7 @@ Start-up
 
 While IREF is absent every bias line floats, and without a hold the power gates sit wherever leakage and the coupling of the supply ramp put them: on the netlist before the hold-off, with the supplies ramped in 10 us and IREF 1 us later, both output devices carried 5.8 mA before IREF arrived and 334 mA once it did (tt, 27 C, code 16, no shunt, a probe deck not kept). The hold-off of "Circuits" keeps the gates off until the bias is up: the detector in BIAS asserts HOLD while one unit of NBIAS carries less than its pull-up, which takes PG to VDDP and NG to VSS, ties E to VREF, holds XOVER's integrating stage at its less-current end and the DAC's soft start at its full pull-off. HOLD lets go about 4 us after the detector sees NBIAS, and the reference at Q then rises from below zero to the code's value over about 4 us, so the integrating stage follows a slow target and does not wind up. Past the clip the stack path pulls both gates off harder as the through-current grows, so the stage has no second state above the clip.
 
-By hand the detector trips at an IREF of four times its pull-up current (NBIAS's unit is a quarter of IREF), 4.5 uA at tt, 27 C, 3.2 uA at ss, 125 C and 5.9 uA at ff, -40 C from the pull-up alone at half the supply. ``benches/linamp/hold.sp`` ramps IREF from 0 to 10 uA over 50 us and reads where H falls, where HOLD does and the time between, and places the two gate hold switches alone, off, with the whole supply across them. Over tt, ss and ff at -40, 27 and 125 C (``signoff run signoff/linamp_full.toml``, 2026-12-22):
+By hand the detector trips at an IREF of four times its pull-up current (NBIAS's unit is a quarter of IREF), 4.5 uA at tt, 27 C, 3.2 uA at ss, 125 C and 5.9 uA at ff, -40 C from the pull-up alone at half the supply. ``benches/linamp/hold.sp`` ramps IREF from 0 to 10 uA over 50 us and reads where H falls, where HOLD does and the time between, and places the two gate hold switches alone, off, with the whole supply across them. Over tt, ss and ff at -40, 27 and 125 C (``signoff run signoff/linamp_full.toml``, 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -632,7 +644,7 @@ By hand the detector trips at an IREF of four times its pull-up current (NBIAS's
      - ss
      - ff
    * - IREF at which H falls, -40 / 27 / 125 C
-     - 5.07 / 4.20 / 3.32 uA
+     - 5.07 / 4.20 / 3.33 uA
      - 4.77 / 3.95 / 2.76 uA
      - 5.35 / 4.43 / 3.53 uA
    * - IREF at which HOLD lets go
@@ -652,7 +664,7 @@ The simulated trip lies 7 % (tt, 27 C) to 15 % (ss, 125 C) under the hand value,
 
 ``benches/linamp/startup.py`` runs six starts, each at codes 0, 16 and 31. Starts 1 and 2 ramp VDD and VDDP from 0 to 3.3 V in 10 us with IREF rising with them or arriving 1 us after them, from a PMOS mirror that cannot raise its pin above VDD. Starts 3 and 4 are start 2 with both gates, or the node voltages of a state past the clip with the integrating stage wound up (PG 2.2 V, NG 1.1 V, I at VDD, E at VREF), forced through 1 kohm for 200 ns once the supplies are up and before IREF arrives. Starts 5 and 6 force the same two states at 30 us, long after the release, with the bias up and no hold, which is the failing case of design review finding 21. The switching-stage source carries VDDP/40, so OUT sits at 1.65 V with both output devices off. The transients run from every node at 0 V without a shunt, and each run's end (40 us, 60 us for starts 5 and 6) is held against the operating point that the script finds without a shunt at the same code and corner. The through-current is the smaller of the main PMOS current (VDDP less IMON) and the main NMOS current (that less the OUT pin current), and its peak is taken from the last fall of HOLD to the end. ``benches/linamp/absent.sp`` ramps the supplies with IREF absent for 40 us, with PG, NG and the detector's nodes H, HB and DL started at 0 V, at 3.3 V, each at the rail that would turn its device on or release the hold, and each at the other. A node started at 3.3 V sits above both supplies until they rise, which is harder than any state that leakage can reach.
 
-Over tt, ss and ff at -40, 27 and 125 C (``signoff run signoff/linamp_full.toml``, 2026-12-22, 162 start-up and 36 IREF-absent runs):
+Over tt, ss and ff at -40, 27 and 125 C (162 start-up runs of ``signoff sim signoff/linamp_full.toml startup --schematic --corner tt,ss,ff`` and 36 IREF-absent runs of ``signoff run signoff/linamp_full.toml``, both 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -666,7 +678,7 @@ Over tt, ss and ff at -40, 27 and 125 C (``signoff run signoff/linamp_full.toml`
      - +0.25 to +0.37 % in every run
    * - ``startup_peak``, start 1 (IREF with the supplies)
      - at most 10 mA
-     - 4.24 mA (ss, -40 C, code 31)
+     - 4.23 mA (ss, -40 C, code 31)
    * - ``startup_peak``, starts 2 to 4
      - at most 10 mA
      - 4.00 mA (code 31); at codes 0 and 16 the peak is the end value
@@ -681,9 +693,42 @@ An earlier form of the hold (not kept) let go as soon as a copy of IREF passed t
 Sense regulators
 ----------------
 
-``benches/linamp/regulator.py`` kicks each sense regulator at its pass gate (AP on the PMOS side, AN on the NMOS side) with 0.2 uA for 2 ns at OUT 0.5, 1.65 and 2.8 V and zero OUT current, under the trapezoidal rule, which does not damp a ring as the Gear method of the other benches does. The row ``sense_ring_p`` or ``sense_ring_n`` fails when the ring from 1.5 to 2 us is more than 1 % of that in the 0.5 us from the kick. Beside it the bench prints the loop's phase margin and unity-gain frequency from a Tian probe at the same gate, with every other loop closed, wherever the loop gain reaches 1.
+``benches/linamp/regulator.py`` puts a Tian probe at one sense regulator's pass gate (AP on the PMOS side, AN on the NMOS side) in a copy of the netlist, with every other loop closed, and runs ``benches/linamp/regulator.sp`` for each side at OUT 0.5, 1.65 and 2.8 V with zero OUT current, code 16, IMON held at 1.65 V, DUTY into 1 pF and each TRIM bit through 1 kohm. The operating point is found without a shunt and refused when it came from the transient fallback or is not the working state. After two AC runs for the loop gain the deck kicks the gate with 0.2 uA for 2 ns and runs 2 us under the trapezoidal rule, which does not damp a ring as the Gear method of the other benches does. The rows ``sense_ring_p`` and ``sense_ring_n`` fail when the gate's peak-to-peak swing from 1.5 to 2 us is more than 1 % of that in the 0.5 us from the kick. The margin and unity-gain frequency are printed wherever the loop gain reaches 1.
 
-The PMOS-side regulator has no dominant pole. AP, loaded only by the gate of a pass device whose source follows it, and the sense cascode's node at 20 uA put two poles near its unity gain. In the CI form (``signoff sim signoff/linamp.toml regulator --schematic --corner tt,ss,ff``, 2026-12-22) its margin is 0.25 and -0.23 deg at ff, -40 C, 1.65 and 2.8 V, at 85 and 86 MHz, where the ring still stands at 0.20 and 3.09 times its first swing after 1.5 us, and 1.1 to 3.8 deg at tt, 27 C and ss, 125 C, where it dies away. The NMOS-side regulator keeps 27.2 deg or more and its ring dies away.
+Over tt, ss and ff at -40, 27 and 125 C (``signoff run signoff/linamp_full.toml``, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - PMOS side, margin at 1.65 and 2.8 V
+     - 66.1 to 69.3 deg
+     - 68.3 to 71.7 deg
+     - 63.6 to 66.8 deg
+   * - PMOS side, unity gain at 1.65 and 2.8 V
+     - 12.7 to 20.0 MHz
+     - 11.4 to 18.1 MHz
+     - 14.2 to 22.2 MHz
+   * - NMOS side, margin at 0.5 and 1.65 V
+     - 27.6 to 33.3 deg
+     - 28.0 to 33.5 deg
+     - 27.2 to 33.1 deg
+   * - NMOS side, unity gain at 0.5 and 1.65 V
+     - 44.0 to 71.1 MHz
+     - 43.7 to 70.4 MHz
+     - 44.2 to 71.8 MHz
+   * - ring, either side, at every output
+     - 5.1e-8 at most
+     - 1.2e-7 at most
+     - 7.7e-8 at most
+
+At the ends of the output range a sense cascode in saturation holds SX near X by itself and leaves its regulator little loop gain. At 0.5 V the PMOS side's gain at 1 Hz is 0.94 to 1.72, and where it reaches 1 its margin is 119 to 164 deg at 1.3 to 6.7 MHz (no crossing at ss, -40 C). At 2.8 V the NMOS side's gain stays at 0.58 to 0.65 at every frequency: its pass gate AN sits 55 mV under VDD and SX 35 mV under X (tt, 27 C, the operating point of the same deck, 2026-12-23), so that regulator does not regulate there. The NMOS side carries no capacitor on AN, and its margin of 27 to 34 deg is that of its own poles.
+
+The PMOS side's capacitor is its dominant pole ("Circuits"). By hand the unity-gain frequency is the pair's gm into that capacitor through the follower, gm / (2 pi C): 57.9 uS into 0.497 pF gives 18.6 MHz at tt, 27 C, 1.65 V, where the bench reads 15.8 MHz (the test's own run, 2026-12-23), and ``tests/test_linamp_regulator.py`` holds the two within 25 %. The ``sense_regulator_pole_removed`` fault takes the capacitor off and must fail ``sense_ring_p``: in the CI form of 2026-12-22 the margin then falls to -0.23 deg at 86 MHz at ff, -40 C, 2.8 V, where the ring grows to 3.09 times its first swing. On that faulted copy the same test holds the probe and the transient to the same sense of damping, a negative margin with a growing ring at ff, -40 C, 2.8 V and a margin of a few degrees with a decaying ring at tt, 27 C, 1.65 V.
 
 Plots
 -----

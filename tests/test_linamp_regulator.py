@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import patched_linamp
 from timpa import probe, spice, working
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -189,3 +190,63 @@ def test_a_netlist_without_the_amplifier_fails(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "regulator.py: no subcircuit linamp_sense" in done.stderr
+
+
+# the schematic
+
+NETLIST = ROOT / "build/linamp/linamp.spice"
+POLE_FAULT = ROOT / "tests/faults/sense_regulator_pole_removed.patch"
+# the kit's cap_cmim by the process specification's 1.5 fF/um2
+CMIM_PF_PER_UM2 = 1.5e-3
+
+
+@pytest.fixture(scope="module")
+def schematic():
+    if not NETLIST.is_file():
+        pytest.skip("run make first")
+    return NETLIST
+
+
+def pmos_side(folder, netlist, corner, temp, vout, extra=""):
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"{spice.header(corner, temp)}\n.param vout={vout}\n{extra}\n")
+    return regulator.side_figures(header, netlist, folder, "p")
+
+
+def test_the_unity_gain_frequency_agrees_with_the_pair_into_the_capacitor(tmp_path, schematic):
+    """Above the dominant pole the loop gain is the pair's gm into the capacitor on AP, through a follower.
+
+    The pair's gm comes from the same operating point, so the hand value is gm / (2 pi C) with C the MIM's
+    area at 1.5 fF/um2. The run is cut to 0.6 us, because only the AC figures are held.
+    """
+    header = tmp_path / "header.spice"
+    header.write_text(f"{spice.header('tt', 27)}\n.param vout=1.65 tend=0.6u\n")
+    deck = spice.command_deck(regulator.BENCH, header, tmp_path / "probed.spice")
+    (tmp_path / "probed.spice").write_text(probe.sense_tian(schematic.read_text(), "p"))
+    device = "@n.xdut.xsense.xpairp.xcore.xmb.nsg13_hv_nmos[gm]"
+    deck = deck.replace("print ip_ma iout_ma out_v inp_v", f"let gm_us = {device}*1e6\nprint gm_us", 1)
+    found = spice.run(deck, tmp_path / "run", ["gm_us", "ugf_mhz", "pm_deg"])
+
+    side = load(ROOT / "designs/linamp/netlist.py", "linamp_netlist").SIZES["reg_cc_side"]
+    hand_mhz = found["gm_us"] * 1e-6 / (2 * 3.14159265 * side * side * CMIM_PF_PER_UM2 * 1e-12) / 1e6
+    assert found["ugf_mhz"] == pytest.approx(hand_mhz, rel=0.25)
+    assert found["pm_deg"] > 60
+
+
+def test_without_its_capacitor_the_ring_grows_where_the_margin_is_negative(tmp_path, schematic):
+    """The transient and the Tian probe must agree on the sense of the loop's damping on the faulted copy.
+
+    At ff, -40 C, 2.8 V its margin is under zero and the ring grows; at tt, 27 C, 1.65 V it is a few
+    degrees and the ring decays.
+    """
+    netlist = patched_linamp(tmp_path, POLE_FAULT)
+    assert "la_reg_cc" not in netlist.read_text(), "the netlist is not the patched one"
+
+    cold = pmos_side(tmp_path / "cold", netlist, "ff", -40, 2.8)
+    assert cold["pm_deg"] < 0
+    assert cold["ring_ratio"] > 1
+
+    warm = pmos_side(tmp_path / "warm", netlist, "tt", 27, 1.65)
+    assert 0 < warm["pm_deg"] < 10
+    assert warm["ring_ratio"] < 0.01

@@ -85,24 +85,31 @@ def test_a_restart_prints_no_peak(tmp_path, start):
     assert "end_err_pct" in found
 
 
-def test_the_second_start_temperature_is_tried_when_the_first_fails(tmp_path):
+def test_a_degree_over_the_corner_is_tried_when_a_degree_under_fails(tmp_path):
     runs = Runs(spice.SpiceError("no convergence"), dict(POINT), dict(TRANSIENT))
     found = startup.figures(environment(tmp_path, temp="-40"), runs)
     assert found["op_ma"] == 2.0
     assert ".param tfirst=-41" in (tmp_path / "run/op_from_-41/first.spice").read_text()
+    assert ".param tfirst=-39" in (tmp_path / "run/op_from_-39/first.spice").read_text()
+
+
+def test_27_c_is_tried_when_both_neighbours_fail(tmp_path):
+    runs = Runs(spice.SpiceError("no convergence"), spice.SpiceError("no convergence"), dict(POINT), dict(TRANSIENT))
+    found = startup.figures(environment(tmp_path, temp="-40"), runs)
+    assert found["op_ma"] == 2.0
     assert ".param tfirst=27" in (tmp_path / "run/op_from_27/first.spice").read_text()
 
 
 def test_a_point_from_the_transient_fallback_is_refused(tmp_path):
     fallback = dict(POINT, log="Note: Transient op started\nNote: Transient op finished successfully\n")
-    runs = Runs(fallback, dict(fallback))
+    runs = Runs(fallback, dict(fallback), dict(fallback))
     with pytest.raises(startup.StartupError, match="transient fallback"):
         startup.figures(environment(tmp_path, temp="-40"), runs)
 
 
-def test_at_27_c_one_start_is_tried(tmp_path):
-    runs = Runs(spice.SpiceError("no convergence"))
-    with pytest.raises(startup.StartupError, match="from 26 C"):
+def test_at_27_c_the_two_neighbours_are_tried(tmp_path):
+    runs = Runs(spice.SpiceError("no convergence"), spice.SpiceError("no convergence"))
+    with pytest.raises(startup.StartupError, match="from 26 C.*from 28 C"):
         startup.figures(environment(tmp_path), runs)
 
 

@@ -53,7 +53,7 @@ def figures(environment, run=spice.run):
 
     point = None
     tried = []
-    for first in dict.fromkeys([temp - 1, 26 if temp == 27 else 27]):
+    for first in dict.fromkeys([temp - 1, temp + 1, 26 if temp == 27 else 27]):
         sweep = folder / f"op_from_{first:g}"
         sweep.mkdir(parents=True, exist_ok=True)
         start_file = sweep / "first.spice"

@@ -6,10 +6,11 @@ linamp operating point that the start-up transients end against
 * gmin stepping reaches the point at tfirst from the .nodeset values, which
 * keep the hold released and XOVER's integrating stage near its working level,
 * and a DC sweep of the temperature carries it to the corner's, each step
-* solved from the last. The script tries a degree under the corner first and
-* 27 C next, because at some corners and codes gmin stepping fails at one of
-* the two. ngspice's transient fallback is no DC solution, and the script
-* voids a point that took it, so it is cut to 2 ns to fail fast.
+* solved from the last. The script tries a degree under the corner first, a
+* degree over it next and 27 C last, because at some corners and codes gmin
+* stepping fails at one or two of them. ngspice's transient fallback is no DC
+* solution, and the script voids a point that took it, so it is cut to 2 ns to
+* fail fast.
 .param code=16 tcorner=27 tfirst=26
 .csparam tcorner={tcorner}
 .csparam tfirst={tfirst}

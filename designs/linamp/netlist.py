@@ -51,6 +51,7 @@ SIZES = {
     "xo_ci_side": 25.8,
     "xo_iinject": (1, 5, 4),
     "xo_stack": 8,
+    "reg_cc_side": 18.2,
 }
 
 
@@ -271,6 +272,11 @@ def sense(parts):
     block.pmos("MLP2", "la_reg_pload", "AP", "LP", "VDD", 2, w=5, l=2)
     block.pmos("MPASSP", "la_pass_p", "GSP", "AP", "SDP", 8, w=10, l=0.5, b="SDP")
     block.nmos("MRP", "la_recv_n", "GSP", "GSP", "VSS", 8, w=10, l=SIZES["recv_l"])
+
+    # the regulator's dominant pole. The pass device's source follows AP, so its gate loads AP very little,
+    # and without this capacitor the loop crossed unity near 86 MHz beside the poles of LP and the sense
+    # cascode, with no margin left at -40 C.
+    block.add("CCP", "la_reg_cc", "cmim", ["AP", "VDD"], side=SIZES["reg_cc_side"], pattern="A", rows=1)
 
     # NMOS side: X and SX shifted up by PMOS followers into an NMOS pair, whose output reaches the pass gate
     # near VDD; the NMOS pass after SD feeds the receiving PMOS diode

@@ -252,9 +252,9 @@ The stretch row takes the worst array in each sample, which in every one of the 
 
 `designs/linamp/netlist.py` composes the `linamp` schematic from the primitives' subcircuits, one subcircuit for each block of the plan's topology (BIAS, EA, DRVP, DRVN, COMP, POWER, SENSE, XOVER, DAC, FLAG, IMON), and `make` writes `build/linamp/linamp.spice` and `build/linamp/linamp.pins`. The netlister refuses a top whose ports are not in the order of the pin table, a block left out or not in the topology, a primitive that the library does not have, and any parameter that a primitive refuses (such as the device `nokit`), each with an error that names it. The sizes that the sizing study moves are kept together in its `SIZES`.
 
-The benches are plain ngspice decks in `benches/linamp/`: loop, drive, quiescent, offset, untrimmed, reach, flagdc, flag, settle, slew and psrr. The minor-loop bench `minor` is a command: `benches/linamp/minor.py` puts a Tian probe between XOVER's Q and every gate on it in a copy of signoff's netlist (`timpa.probe`) and runs `minor.sp` on it. The authority bench is a command too: `benches/linamp/authority.py` runs `authority.sp`, which places BIAS, DAC, XOVER and both drivers without the top and prints the largest current that XOVER sets into each gate at codes 0, 16 and 31, then sweeps the pull-off against the through-current, reads the stack path's gain with one side held far past the clip, and prints the drivers' own gate errors. The start-up bench is a command as well: `benches/linamp/startup.py` finds the operating point of `startup_op.sp` without the shunt (from a degree under the corner's temperature or from 27 C, carried to the corner's by a DC sweep of the temperature), refuses one that ngspice's transient fallback gave or that is not the working state, and runs the transient of `startup.sp` (supplies ramped, IREF late, the gates or the high state forced), whose end it holds against that point. `absent.sp` ramps the supplies with IREF absent, and `hold.sp` reads the IREF at which the hold lets go and the hold switches' leakage. The regulator bench is a command: `benches/linamp/regulator.py` puts a Tian probe at one sense regulator's pass gate in a copy of the netlist, runs `regulator.sp` on it for each side in turn, and refuses an operating point that the transient fallback gave or that is not the working state (`timpa.working`, which the start-up script also uses). The deck reads the loop gain there and then kicks the gate with a current pulse under the trapezoidal rule. These four run without the shunt. `signoff/linamp.toml` (the CI form) and `signoff/linamp_full.toml` each include their locked limits and `signoff/linamp.common.toml`, which holds the cell, the benches and Gear integration; every other deck sets the 100 Mohm shunt that its operating point needs. The design's own rows (the minor loop's gain and phase margin, the ringing after a small step, the ring at each sense regulator's pass gate, the trim's reach over the mismatch samples, and the start-up, IREF-absent and hold-leakage rows) and their faults are in the two configurations themselves, because the full form adds the temperature to each row's conditions and included files cannot override one another. Until the layout exists signoff holds every row's schematic item on this netlist.
+The benches are plain ngspice decks in `benches/linamp/`: loop, drive, quiescent, offset, untrimmed, reach, flagdc, flag, settle, slew and psrr. The minor-loop bench `minor` is a command: `benches/linamp/minor.py` puts a Tian probe between XOVER's Q and every gate on it in a copy of signoff's netlist (`timpa.probe`) and runs `minor.sp` on it. The authority bench is a command too: `benches/linamp/authority.py` runs `authority.sp`, which places BIAS, DAC, XOVER and both drivers without the top and prints the largest current that XOVER sets into each gate at codes 0, 16 and 31, then sweeps the pull-off against the through-current, reads the stack path's gain with one side held far past the clip, and prints the drivers' own gate errors. The start-up bench is a command as well: `benches/linamp/startup.py` finds the operating point of `startup_op.sp` without the shunt (from a degree under or over the corner's temperature or from 27 C, carried to the corner's by a DC sweep of the temperature), refuses one that ngspice's transient fallback gave or that is not the working state, and runs the transient of `startup.sp` (supplies ramped, IREF late, the gates or the high state forced), whose end it holds against that point. `absent.sp` ramps the supplies with IREF absent, and `hold.sp` reads the IREF at which the hold lets go and the hold switches' leakage. The regulator bench is a command: `benches/linamp/regulator.py` puts a Tian probe at one sense regulator's pass gate in a copy of the netlist, runs `regulator.sp` on it for each side in turn, and refuses an operating point that the transient fallback gave or that is not the working state (`timpa.working`, which the start-up script also uses). The deck reads the loop gain there and then kicks the gate with a current pulse under the trapezoidal rule. These four run without the shunt. `signoff/linamp.toml` (the CI form) and `signoff/linamp_full.toml` each include their locked limits and `signoff/linamp.common.toml`, which holds the cell, the benches and Gear integration; every other deck sets the 100 Mohm shunt that its operating point needs. The design's own rows (the minor loop's gain and phase margin, the ringing after a small step, the ring at each sense regulator's pass gate, the trim's reach over the mismatch samples, and the start-up, IREF-absent and hold-leakage rows) and their faults are in the two configurations themselves, because the full form adds the temperature to each row's conditions and included files cannot override one another. Until the layout exists signoff holds every row's schematic item on this netlist.
 
-`tests/test_linamp_benches.py`, `tests/test_linamp_minor.py`, `tests/test_linamp_flag.py` and `tests/test_linamp_stretch.py` run each deck on behavioural stand-ins of known figures. `tests/test_linamp_flag.py` also compares DUTY with the main devices' own currents on the schematic, and applies `tests/faults/flag_inputs_swapped.patch` to a copy to see both flag rows fail. `tests/test_linamp_loop.py` holds the hand analysis against the loop, driver and minor-loop benches on the schematic at tt, 27 C, 1.65 V, zero current and at ss, 125 C, 0.5 V, +100 mA. `tests/test_linamp_authority.py` holds the authority bench's pull-off against its hand value on the schematic at each code and on the sweep, holds its growth past the clip and the stack path's gain against the hand value, applies `tests/faults/stack_pull_off_removed.patch` to a copy to see the growth stop, and checks on a stand-in that the sweep's least value is found whichever way the pull-off runs. `tests/test_working.py` holds the working-state check just past each bound. `tests/test_linamp_regulator.py` holds the regulator script's probe, its naming of each side's figures, its refusal of a fallback point, of a wrong state (whichever output current is the smaller), of positive feedback and of a missing or garbled figure, and its margin only where the loop gain reaches 1. `tests/test_linamp_startup.py` holds the start-up script's choice of start temperature, its refusal of a fallback point and of a missing or garbled parameter or figure, the operating point at tt, 27 C and code 16 against 100 times the DAC's reference, and one start on the schematic. `tests/test_linamp_hold.py` holds the IREF at which the detector trips against four times its pull-up current. `timpa.analysis.budget` (`make budget`) splits the crossover current's spread among the matched groups of the schematic by switching the kit's mismatch off (`mm_ok=0`) outside one group at a time, and `tests/test_budget.py` holds its masking, statistics and DAC hand value. `doc/linamp.rst` is the datasheet.
+`tests/test_linamp_benches.py`, `tests/test_linamp_minor.py`, `tests/test_linamp_flag.py` and `tests/test_linamp_stretch.py` run each deck on behavioural stand-ins of known figures. `tests/test_linamp_flag.py` also compares DUTY with the main devices' own currents on the schematic, and applies `tests/faults/flag_inputs_swapped.patch` to a copy to see both flag rows fail. `tests/test_linamp_loop.py` holds the hand analysis against the loop, driver and minor-loop benches on the schematic at tt, 27 C, 1.65 V, zero current and at ss, 125 C, 0.5 V, +100 mA. `tests/test_linamp_authority.py` holds the authority bench's pull-off against its hand value on the schematic at each code and on the sweep, holds its growth past the clip and the stack path's gain against the hand value, applies `tests/faults/stack_pull_off_removed.patch` to a copy to see the growth stop, and checks on a stand-in that the sweep's least value is found whichever way the pull-off runs. `tests/test_working.py` holds the working-state check just past each bound. `tests/test_linamp_regulator.py` holds the regulator script's probe, its naming of each side's figures, its refusal of a fallback point, of a wrong state (whichever output current is the smaller), of positive feedback and of a missing or garbled figure, and its margin only where the loop gain reaches 1. On the schematic it holds the PMOS side's unity-gain frequency within 25 % of the pair's gm into the capacitor on AP, and applies `tests/faults/sense_regulator_pole_removed.patch` to a copy, on which the probe's margin and the kick's ring must agree on whether the loop's ring grows. `tests/test_linamp_startup.py` holds the start-up script's choice of start temperature, its refusal of a fallback point and of a missing or garbled parameter or figure, the operating point at tt, 27 C and code 16 against 100 times the DAC's reference, and one start on the schematic. `tests/test_linamp_hold.py` holds the IREF at which the detector trips against four times its pull-up current. `timpa.analysis.budget` (`make budget`) splits the crossover current's spread among the matched groups of the schematic by switching the kit's mismatch off (`mm_ok=0`) outside one group at a time, and `tests/test_budget.py` holds its masking, statistics and DAC hand value. `doc/linamp.rst` is the datasheet.
 
 ## Hand analysis and characterisation
 
