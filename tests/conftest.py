@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from timpa import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -70,3 +72,25 @@ def patched_linamp(folder, patch):
                            env=environment, capture_output=True, text=True)
     assert built.returncode == 0, built.stdout + built.stderr
     return copy / "build/linamp.spice"
+
+
+class Runs:
+    """A stand-in for spice.run that answers each deck in turn and writes the log each would leave."""
+
+    def __init__(self, *answers):
+        self.answers = list(answers)
+        self.decks = []
+
+    def __call__(self, deck, folder, names):
+        self.decks.append(deck)
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        answer = self.answers.pop(0)
+        log = answer.pop("log", "Note: Dynamic gmin stepping completed\n") if isinstance(answer, dict) else ""
+        (folder / "run.log").write_text(log)
+        if isinstance(answer, Exception):
+            raise answer
+        missing = [name for name in names if name not in answer]
+        if missing:
+            raise spice.SpiceError(f"ngspice printed no {', '.join(missing)}")
+        return answer

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import patched_linamp
+from conftest import Runs, patched_linamp
 from timpa import probe, spice, working
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,26 +45,6 @@ def environment(tmp_path):
 POINT = {"ip_ma": 2.0, "iout_ma": 0.01, "out_v": 1.651, "inp_v": 1.65}
 FIGURES = {"gain": 42.0, "peak": 42.0, "dc_deg": -1e-5, "early_mv": 0.75, "late_mv": 2e-8, "ring_ratio": 2.7e-8}
 CROSSING = "ugf_mhz = 15.8\npm_deg = 68.7\n"
-
-
-class Runs:
-    """A stand-in for spice.run that answers each deck in turn and writes the log that each would leave."""
-
-    def __init__(self, *answers):
-        self.answers = list(answers)
-        self.decks = []
-
-    def __call__(self, deck, folder, names):
-        self.decks.append(deck)
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        answer = dict(self.answers.pop(0))
-        log = answer.pop("log", "Note: Dynamic gmin stepping completed\n")
-        (folder / "run.log").write_text(log)
-        missing = [name for name in names if name not in answer]
-        if missing:
-            raise spice.SpiceError(f"ngspice printed no {', '.join(missing)}")
-        return answer
 
 
 def answer(log=CROSSING, **changed):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import Runs
 from timpa import spice, working
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,28 +34,6 @@ def environment(tmp_path, **values):
              "SIGNOFF_CODE": "16", "SIGNOFF_START": "2", "SIGNOFF_TEMP": "27"}
     found.update({f"SIGNOFF_{name.upper()}": value for name, value in values.items()})
     return {name: value for name, value in found.items() if value is not None}
-
-
-class Runs:
-    """A stand-in for spice.run that answers each deck in turn and writes the log each would leave."""
-
-    def __init__(self, *answers):
-        self.answers = list(answers)
-        self.decks = []
-
-    def __call__(self, deck, folder, names):
-        self.decks.append(deck)
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
-        answer = self.answers.pop(0)
-        log = answer.pop("log", "Note: Dynamic gmin stepping completed\n") if isinstance(answer, dict) else ""
-        (folder / "run.log").write_text(log)
-        if isinstance(answer, Exception):
-            raise answer
-        missing = [name for name in names if name not in answer]
-        if missing:
-            raise spice.SpiceError(f"ngspice printed no {', '.join(missing)}")
-        return answer
 
 
 POINT = {"op_ma": 2.0, "out_v": 1.651, "inp_v": 1.65}
