@@ -274,7 +274,7 @@ def sense(parts):
     block.nmos("MRP", "la_recv_n", "GSP", "GSP", "VSS", 8, w=10, l=SIZES["recv_l"])
 
     # the regulator's dominant pole. The pass device's source follows AP, so its gate loads AP very little,
-    # and without this capacitor the loop crossed unity near 86 MHz beside the poles of LP and the sense
+    # and without this capacitor the loop crosses unity near 86 MHz beside the poles of LP and the sense
     # cascode, with no margin left at -40 C.
     block.add("CCP", "la_reg_cc", "cmim", ["AP", "VDD"], side=SIZES["reg_cc_side"], pattern="A", rows=1)
 
