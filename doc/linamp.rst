@@ -726,7 +726,7 @@ Over tt, ss and ff at -40, 27 and 125 C (``signoff run signoff/linamp_full.toml`
      - 1.2e-7 at most
      - 7.7e-8 at most
 
-At the ends of the output range a sense cascode in saturation holds SX near X by itself and leaves its regulator little loop gain. At 0.5 V the PMOS side's gain at 1 Hz is 0.94 to 1.72, and where it reaches 1 its margin is 119 to 164 deg at 1.3 to 6.7 MHz (no crossing at ss, -40 C). At 2.8 V the NMOS side's gain stays at 0.58 to 0.65 at every frequency: its pass gate AN sits 55 mV under VDD and SX 35 mV under X (tt, 27 C, the operating point of the same deck, 2026-12-23), so that regulator does not regulate there. The NMOS side carries no capacitor on AN, and its margin of 27 to 34 deg is that of its own poles.
+At the ends of the output range a sense cascode in saturation holds SX near X by itself and leaves its regulator little loop gain. At 0.5 V the PMOS side's gain at 1 Hz is 0.94 to 1.72, and where it reaches 1 its margin is 119 to 164 deg at 1.3 to 6.7 MHz (no crossing at ss, -40 C). At 2.8 V the NMOS side's gain stays at 0.58 to 0.65 at every frequency: its pass gate AN sits 55 mV under VDD and SX 35 mV under X (tt, 27 C, the operating point of the same deck, 2026-12-23), so that regulator does not regulate there. The NMOS side carries no capacitor on AN, and its margin of 27.2 to 33.5 deg is that of its own poles.
 
 The PMOS side's capacitor is its dominant pole ("Circuits"). By hand the unity-gain frequency is the pair's gm into that capacitor through the follower, gm / (2 pi C): 57.9 uS into 0.497 pF gives 18.6 MHz at tt, 27 C, 1.65 V, where the bench reads 15.8 MHz (the test's own run, 2026-12-23), and ``tests/test_linamp_regulator.py`` holds the two within 25 %. The ``sense_regulator_pole_removed`` fault takes the capacitor off and must fail ``sense_ring_p``: in the CI form of 2026-12-22 the margin then falls to -0.23 deg at 86 MHz at ff, -40 C, 2.8 V, where the ring grows to 3.09 times its first swing. On that faulted copy the same test holds the probe and the transient to the same sense of damping, a negative margin with a growing ring at ff, -40 C, 2.8 V and a margin of a few degrees with a decaying ring at tt, 27 C, 1.65 V.
 
