@@ -151,7 +151,7 @@ One reviewer read the architecture's "Start-up" section against the crossover bu
      - IREF 1 us after the supplies at tt, code 16: while the gates are held both sensed currents are zero, so the integrating stage runs to its more-current end, and once both currents pass the target it unwinds with at most 40 uA less the reference while its copies pull both gates on at 2 to 3 V/us.
      - major
      - The hold resets the integrating stage to its less-current end, the crossover reference rises from zero over a few microseconds after the release, and the start-up rows run again after every crossover resize.
-     - The hold holds I at VSS and E at VREF, and releases about 4 us after the detector sees the bias, once the drivers' cascode bias has followed NBIAS; the DAC's soft start then takes about 4 us. Rows ``startup_end`` and ``startup_peak`` of ``benches/linamp/startup.py`` (starts 1 to 4, codes 0, 16 and 31). A first form of the hold (not kept), which let go as soon as a copy of IREF passed its pull-up and left E free, peaked at 97 to 165 mA after the release at the three CI corners (code 16, IREF 1 us late), because NBIAS and the drivers' cascode bias were still rising and E sat 0.24 V under VREF.
+     - The hold holds I at VSS and E at VREF, and releases about 4 us after the detector sees the bias, once the drivers' cascode bias has followed NBIAS; the DAC's soft start then takes about 4 us. Rows ``startup_end`` and ``startup_peak`` of ``benches/linamp/startup.py`` (starts 1 to 4, codes 0, 16 and 31) hold for supply ramps of 10 us. With ramps of 100 us and 1 ms the through-current while the supplies rise fails the 10 mA ``startup_peak`` row (up to 84.9 mA at ss, -40 C, code 16), which the bench does not run. A first form of the hold (not kept), which let go as soon as a copy of IREF passed its pull-up and left E free, peaked at 97 to 165 mA after the release at the three CI corners (code 16, IREF 1 us late), because NBIAS and the drivers' cascode bias were still rising and E sat 0.24 V under VREF.
    * - 21
      - Bias up, tt, code 31, both currents carried past the 4 mA clip: above the clip XOVER pulls each gate off with a fixed 1.5 x (40 uA less the reference), 14 uA at code 31 by the reviewer's count, against drivers' gate errors of about 30 uA sigma, so the current can stay high.
      - major

@@ -1,7 +1,7 @@
 linamp
 ======
 
-``linamp`` is the class-AB linear stage of the envelope-tracking supply modulator. It follows INP at OUT into 20 ohm parallel 50 pF while a switching stage beside it carries the mean load current, and it reports on DUTY whether its PMOS or its NMOS output device carries more current. An error amplifier drives one driver for each power gate, the compensation is nested Miller (Cm1 from OUT to E, Cm2 from OUT to each gate), and a crossover minor loop holds the smaller of the two output currents at 100 times a trimmed reference. The PMOS and NMOS sense devices sit inside the power arrays at 1:100, and a regulator on each side holds the sense device's intermediate node at that of the main device.
+``linamp`` is the class-AB linear stage of the envelope-tracking supply modulator. It follows INP at OUT into 20 ohm parallel 50 pF while a switching stage beside it carries the mean load current, and it reports on DUTY whether its PMOS or its NMOS output device carries more current. An error amplifier drives one driver for each power gate, the compensation is nested Miller (Cm1 from OUT to E, Cm2 from OUT to each gate), and a crossover minor loop holds the smaller of the two output currents at 100 times a trimmed reference. The PMOS and NMOS sense devices sit inside the power arrays at 1:100, and a regulator on each side holds the sense device's intermediate node at that of the main device, except near full current (see "Corner study").
 
 The schematic is composed by ``designs/linamp/netlist.py`` from the primitives' own subcircuits: finger arrays, common-centroid pairs, cascode mirrors, the two power arrays with their sense fingers and guard rings, an rppd divider and cap_cmim arrays. No device line is written outside a primitive, and the netlist contains no ideal element. ``make`` writes ``build/linamp/linamp.spice`` and ``build/linamp/linamp.pins``. The layout is not drawn yet, so every figure below is taken on the schematic.
 
@@ -44,7 +44,7 @@ Pins
      - high while the main PMOS current exceeds the main NMOS current, 3.3 V logic
    * - IMON
      - analog
-     - a 1:1 copy of the PMOS sense current, sourced into a pin held between 0.5 and 2.8 V
+     - a copy of the PMOS sense current, sourced into a pin held between 0.5 and 2.8 V. It reads high at the crossover current (24 uA at code 16, tt, 27 C, in the run of "Blocks") and does not follow the sense current past a few tens of microamps (see IMON in "Circuits")
 
 The pin list follows this order, and the top subcircuit's ports are checked against it when the netlist is written.
 
@@ -137,7 +137,7 @@ The DAC also starts the reference softly. While HOLDB is low a PMOS pulls SS to 
 
 **FLAG.** Node F is pulled up by a PMOS copy of the NMOS sense current and down by an NMOS copy of the PMOS sense current, so F is low while the PMOS carries more. Three inverters (NMOS 2 um by 0.6 um, PMOS 4 um by 0.5 um) turn F into DUTY.
 
-**IMON.** An NMOS copy of the PMOS sense current drives a PMOS 1:1 cascode mirror whose output is the pin. The cascode gate is PBIAS, which by hand keeps the output in saturation up to about 2.9 V at the crossover current.
+**IMON.** An NMOS copy MC of the PMOS sense current drives a PMOS cascode mirror whose output is the pin. The cascode gate is PBIAS, which by hand keeps the output in saturation up to about 2.9 V at the crossover current. The pin is not a 1:1 copy. At the crossover current it reads high, because MC sits near 2 V of drain voltage against the receiving diode's 0.8 V: the run of "Blocks" gives 24 uA in IMON at code 16, tt, 27 C, and probe decks on the schematic (not kept) at zero OUT current, OUT 1.65 V and code 16, with IMON held at 0.5, 1.65 and 2.8 V, gave 19 to 32 % above the PMOS sense current over tt, ss and ff at -40, 27 and 125 C (25.5 uA for 20.4 uA at tt, 27 C). Past a few tens of microamps it does not follow the sense current, because the cascode gate at PBIAS leaves the mirror no headroom much above 40 uA: sourcing 50 and 100 mA, with about 0.5 and 1 mA of sense current, the same decks gave 39 to 43 uA at every corner and IMON voltage. The block alone, fed a known current into the receiving diode, gave the same figures.
 
 Sizing against the plan
 -----------------------
@@ -378,7 +378,7 @@ The full form was run on the schematic with ``signoff run signoff/linamp_full.to
      - +0.32 % at most
      - +0.28 % at most
      - +0.37 % at most
-   * - start-up peak (own row)
+   * - start-up peak (own row), 10 us ramps; 100 us and 1 ms ramps fail it ("Start-up")
      - <= 10 mA
      - 4.00 mA (-40 C, code 31)
      - 4.23 mA (-40 C, code 31)
@@ -411,7 +411,7 @@ The full form was run on the schematic with ``signoff run signoff/linamp_full.to
 
 The full form of 2026-12-21, on the netlist before the hold-off, gave the same figures to within 1.1 deg of minor-loop margin (52.1, 53.4 and 50.7 deg there; the stack path's quarter copies add gate capacitance on GSP and GSN), 0.4 deg of row 2 and 0.6 MHz of row 1 under mismatch, except the settle ratio at tt, which was 0 and now reads 0.29 at -40 C, 1.65 V, zero current, where the first overshoot is 17.4 % of the step and the second, 5.0 %, now just passes the bench's 5 % threshold. Its mismatch rows read 5.99 mV for row 6, 3.68 mA for row 5 and 5.2 % of untrimmed spread, against 7.41 mV, 3.78 mA and 6.2 % on the present netlist over the same seeds.
 
-Row 4 waits for the trim bench, which comes with the calibration. Without mismatch the untrimmed crossover current at code 16 is 1.94, 1.95 and 1.97 mA at 0.5, 1.65 and 2.8 V (``signoff sim signoff/linamp.toml untrimmed --schematic --corner tt --samples 0 --at vout=0.5,1.65,2.8``, 2026-12-21, on the netlist before the hold-off, which does not move the operating point: without the shunt both netlists give 2.047 mA at 1.65 V), against 2.07 mA by design, and every sample at every corner and temperature of the full form whose operating points converged lies at least 10.8 code steps inside the trim's range (see "Crossover error budget"). Every other row of the specification and every row of the design's own holds on the schematic at every corner, temperature and sample. The flag bench's sine needs 14.4 V/us, more than the amplifier slews, so OUT follows INP late near the rails and the OUT pin current is positive for 26 % and 78 % of the period instead of the planned 32 % and 68 %. The flag is held against that current, so its figure stands.
+Row 4 waits for the trim bench, which comes with the calibration, and a calibration from IMON as built sets the crossover current low. The planned calibration picks the code whose 100 x IMON is nearest 2 mA at 1.65 V and zero current, and because IMON reads high ("Circuits") that code gives 1.51 to 1.58 mA at tt, ss and ff, 27 C, and less than the row's 1.5 mA lower limit in 15 of 30 mismatch samples at tt, 27 C, the least 1.26 mA (probe decks on the schematic, not kept). Without mismatch the untrimmed crossover current at code 16 is 1.94, 1.95 and 1.97 mA at 0.5, 1.65 and 2.8 V (``signoff sim signoff/linamp.toml untrimmed --schematic --corner tt --samples 0 --at vout=0.5,1.65,2.8``, 2026-12-21, on the netlist before the hold-off, which does not move the operating point: without the shunt both netlists give 2.047 mA at 1.65 V), against 2.07 mA by design, and every sample at every corner and temperature of the full form whose operating points converged lies at least 10.8 code steps inside the trim's range (see "Crossover error budget"). Every other row of the specification and every row of the design's own holds on the schematic at every corner, temperature and sample. The flag bench's sine needs 14.4 V/us, more than the amplifier slews, so OUT follows INP late near the rails and the OUT pin current is positive for 26 % and 78 % of the period instead of the planned 32 % and 68 %. The flag is held against that current, so its figure stands.
 
 The slew rate is the error amplifier's tail current into Cm1: 25 uA over 3.0 pF is 8.3 V/us, which the bench's 7.2 to 9.0 V/us follow, and in the slew run E sits near VREF while OUT ramps. Reaching 50 V/us with a single class-A tail needs about 150 uA in it or a sixth of Cm1, each of which moves the unity-gain frequency six times. The VDD rejection is the weaker of the two at every corner (VDDP gives 64 to 76 dB).
 
@@ -631,7 +631,7 @@ Over tt, ss and ff at -40, 27 and 125 C with 30 samples each (the 270 runs named
 Start-up
 --------
 
-While IREF is absent every bias line floats, and without a hold the power gates sit wherever leakage and the coupling of the supply ramp put them: on the netlist before the hold-off, with the supplies ramped in 10 us and IREF 1 us later, both output devices carried 5.8 mA before IREF arrived and 334 mA once it did (tt, 27 C, code 16, no shunt, a probe deck not kept). The hold-off of "Circuits" keeps the gates off until the bias is up: the detector in BIAS asserts HOLD while one unit of NBIAS carries less than its pull-up, which takes PG to VDDP and NG to VSS, ties E to VREF, holds XOVER's integrating stage at its less-current end and the DAC's soft start at its full pull-off. HOLD lets go about 4 us after the detector sees NBIAS, and the reference at Q then rises from below zero to the code's value over about 4 us, so the integrating stage follows a slow target and does not wind up. Past the clip the stack path pulls both gates off harder as the through-current grows, so the stage has no second state above the clip.
+While IREF is absent every bias line floats, and without a hold the power gates sit wherever leakage and the coupling of the supply ramp put them: on the netlist before the hold-off, with the supplies ramped in 10 us and IREF 1 us later, both output devices carried 5.8 mA before IREF arrived and 334 mA once it did (tt, 27 C, code 16, no shunt, a probe deck not kept). The hold-off of "Circuits" keeps the gates off until the bias is up: the detector in BIAS asserts HOLD while one unit of NBIAS carries less than its pull-up, which takes PG to VDDP and NG to VSS, ties E to VREF, holds XOVER's integrating stage at its less-current end and the DAC's soft start at its full pull-off. HOLD lets go about 4 us after the detector sees NBIAS, and the reference at Q then rises from below zero to the code's value over about 4 us, so the integrating stage follows a slow target and does not wind up. Past the clip the stack path pulls both gates off harder as the through-current grows, so the stage has no second state above the clip. This holds for the start-up bench's 10 us supply ramps, not for slower ones (see below).
 
 By hand the detector trips at an IREF of four times its pull-up current (NBIAS's unit is a quarter of IREF), 4.5 uA at tt, 27 C, 3.2 uA at ss, 125 C and 5.9 uA at ff, -40 C from the pull-up alone at half the supply. ``benches/linamp/hold.sp`` ramps IREF from 0 to 10 uA over 50 us and reads where H falls, where HOLD does and the time between, and places the two gate hold switches alone, off, with the whole supply across them. Over tt, ss and ff at -40, 27 and 125 C (``signoff run signoff/linamp_full.toml``, 2026-12-23):
 
@@ -676,17 +676,22 @@ Over tt, ss and ff at -40, 27 and 125 C (162 start-up runs of ``signoff sim sign
    * - ``startup_end``, the end against the operating point, starts 1 to 6
      - within 10 %
      - +0.25 to +0.37 % in every run
-   * - ``startup_peak``, start 1 (IREF with the supplies)
+   * - ``startup_peak``, start 1 (IREF with the supplies, 10 us ramps)
      - at most 10 mA
      - 4.23 mA (ss, -40 C, code 31)
-   * - ``startup_peak``, starts 2 to 4
+   * - ``startup_peak``, starts 2 to 4 (10 us ramps)
      - at most 10 mA
      - 4.00 mA (code 31); at codes 0 and 16 the peak is the end value
+   * - through-current peak, 100 us and 1 ms ramps (probe decks, code 16)
+     - at most 10 mA
+     - **84.9 mA** (ss, -40 C), failing in every case run but ff, 125 C with 1 ms ramps
    * - ``absent_through``, IREF absent
      - at most 1 mA
      - 0.42 mA (ff, 125 C, the releasing rails)
 
 The ends lie 0.25 to 0.37 % over the operating point in every run because the mirror that stands for the bias generator gives IREF a little over 10 uA, where the operating point takes an ideal 10 uA. Every release comes 8.4 to 17.8 us into the run, and in start 1 the hold lets go while the supplies are still rising, at 2.8 to 3.1 V. Starts 5 and 6 print no peak, since the forcing itself sets it, and every one of their runs comes back to the operating point. The CI form runs the same rows at its three corners, and its ``gate_hold_removed`` fault, which takes both gates' hold switches off, must fail ``absent_through``: without them the supply ramp alone carries 3.7 to 5.6 mA through both devices with every node started at 0 V.
+
+The start-up rows hold for supply ramps of 10 us only. With slower ramps the hold lets go while VDD is still low, the loops run at a supply too low to regulate, and both output devices carry a large through-current until VDD nears 3 V. With VDD and VDDP ramped in 100 us, IREF from the bench's PMOS mirror rising with them, INP at 1.65 V, the switching stage at VDDP / 40 and code 16, the hold lets go at VDD 1.50 V (ss, -40 C) and 1.35 V (tt, 27 C), and the through-current peaks at 84.7 mA (ss, -40 C, at VDD 2.0 V) and 30.1 mA (tt, 27 C). From an ideal IREF source the peaks are 30.1, 71.7, 84.9, 55.0 and 19.0 mA at tt 27 C, tt -40 C, ss -40 C, ff -40 C and ff 125 C with 100 us ramps, and 28.4, 70.3, 84.9, 53.0 and 5.2 mA with 1 ms ramps, so every one of these cases but ff, 125 C with 1 ms ramps fails the 10 mA row. The end state is right in every case (probe decks on the schematic, not kept).
 
 An earlier form of the hold (not kept) let go as soon as a copy of IREF passed the pull-up, and left E free: at code 16 with IREF 1 us late it peaked at 97 mA (tt, 27 C), 119 mA (ss, 125 C) and 165 mA (ff, -40 C) just after the release, because NBIAS and PCASD were still rising (NBIAS's 2.5 uA master charges the drivers' tails, about 2 us), the drivers' push mirrors were not yet working, and E sat 0.24 V under VREF. Holding E at VREF, taking the detector from NBIAS and delaying the release brought the peak down to the end value.
 
